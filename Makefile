@@ -1,0 +1,69 @@
+# andante build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+export TMPDIR := /tmp
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all netlists logic synth convert test-mode test signoff clean
+
+all: netlists logic synth
+
+# leaf cells
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@
+
+# logic in Icarus, and its co-simulation view for ngspice's d_cosim
+logic: build/logic/andante_logic.vvp build/logic/andante_logic_cosim.vvp
+
+build/logic/andante_logic.vvp: $(RTL)
+	@mkdir -p build/logic
+	iverilog -g2012 -s andante_logic -o $@ $(RTL)
+
+build/logic/andante_logic_cosim.vvp: $(RTL) rtl/cosim/andante_logic_cosim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -s andante_logic_cosim -o $@ $(RTL) rtl/cosim/andante_logic_cosim.sv
+
+
+# synthesised logic as kit cells
+synth: build/synth/andante_logic.spice
+
+build/synth/andante_logic.json: $(RTL) flow/synth.tcl
+	@mkdir -p build/synth
+	LIBERTY=$(LIBERTY) SYNTH_OUT=build/synth yosys -q -l build/synth/yosys.log -c flow/synth.tcl
+
+build/synth/andante_logic.spice: build/synth/andante_logic.json flow/logic_spice.tcl spice/andante_logic_cosim.spice
+	tclsh flow/logic_spice.tcl $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice spice/andante_logic_cosim.spice $@
+
+# one conversion at typical: make convert VD=0.3
+VD ?= 0.3
+OFFSET ?= 0
+convert: all
+	signoff sim signoff/adc.toml single --corner tt --at vd=$(VD)
+
+# TEST conversions of P unit 0 and N unit 0 at typical: make test-mode OFFSET=-0.00234
+test-mode: all
+	signoff sim signoff/adc.toml test_mode --corner tt --at vd=$(OFFSET)
+
+# the project's own tests
+test: all
+	tclsh tests/run.tcl
+
+# every sign-off configuration, whole
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|signoff/corners.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

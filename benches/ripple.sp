@@ -1,0 +1,45 @@
+* andante ripple bench
+
+* RANGE from the parameter adc_range; two inputs at bin centres
+* (codes 200 and 800 in RANGE 0, 380 and 650 in RANGE 1), alternating every conversion
+.param vd_a = {adc_range > 0.5 ? -0.3082031 : -0.7300781}
+.param vd_b = {adc_range > 0.5 ? 0.3246094 : 0.6761719}
+vinp inp_src 0 pulse({0.6 + vd_a / 2} {0.6 + vd_b / 2} 1.1u 1n 1n 1.0115u 2.025u)
+vinn inn_src 0 pulse({0.6 - vd_a / 2} {0.6 - vd_b / 2} 1.1u 1n 1n 1.0115u 2.025u)
+
+* 30 mVpp of 5 MHz ripple on the supply after the two quiet conversions
+bsup vdd_src 0 v = {vdd} + 0.015 * sin(2 * pi * 5e6 * time) * u(time - 2.175e-6)
+vref vref_src 0 {vref}
+
+* clock period 1.0125 us, so the ripple phase at the sample edge steps by 22.5 degrees
+vclk s_clk 0 pulse({vdd} 0 400n 1n 1n 762.5n 1012.5n)
+vrst s_rst_n 0 pwl(0 0 100n 0 101n {vdd})
+vrange s_range 0 {adc_range * vdd}
+vtest s_test 0 0
+vdelay0 s_delay0 0 0
+vdelay1 s_delay1 0 0
+vsclk s_sclk 0 0
+vsen s_sen 0 0
+vsin s_sin 0 0
+
+* MCU logic beside the macro: four kit inverters toggling 50 fF loads at 12.5 MHz on VDD and VSS
+vagg s_agg 0 pulse(0 {vdd} 2.175u 200p 200p 39.8n 80n)
+xagg0 s_agg vss vss vdd vdd agg0 sky130_fd_sc_hd__inv_4
+xagg1 agg0 vss vss vdd vdd agg1 sky130_fd_sc_hd__inv_4
+xagg2 agg1 vss vss vdd vdd agg2 sky130_fd_sc_hd__inv_4
+xagg3 agg2 vss vss vdd vdd agg3 sky130_fd_sc_hd__inv_4
+cagg0 agg0 vss 50f
+cagg1 agg1 vss 50f
+cagg2 agg2 vss 50f
+cagg3 agg3 vss 50f
+
+.include $ROOT/spice/andante_logic_cosim.spice
+.include $ROOT/benches/harness.spice
+
+.control
+set num_threads=1
+save v(xadc.track_p) v(vinp) v(vinn) v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+tran 1n 18.35u
+.endc
+.include $ROOT/benches/write_codes.spice
+.end

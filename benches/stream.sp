@@ -1,0 +1,29 @@
+* andante stream bench
+
+* a 125 kHz sine at 1.1 V differential peak, sampled at 1 MS/s
+vsup vdd_src 0 {vdd}
+vref vref_src 0 {vref}
+vinp inp_src 0 sin(0.6 0.55 125k)
+vinn inn_src 0 sin(0.6 -0.55 125k)
+
+* 250 ns track phases, the first sample edge at 0.4 us, reset released at 0.1 us
+vclk s_clk 0 pulse({vdd} 0 400n 1n 1n 750n 1u)
+vrst s_rst_n 0 pwl(0 0 100n 0 101n {vdd})
+vrange s_range 0 0
+vtest s_test 0 0
+vdelay0 s_delay0 0 0
+vdelay1 s_delay1 0 0
+vsclk s_sclk 0 0
+vsen s_sen 0 0
+vsin s_sin 0 0
+
+.include $ROOT/spice/andante_logic_cosim.spice
+.include $ROOT/benches/harness.spice
+
+.control
+set num_threads=1
+save v(xadc.track_p) v(vinp) v(vinn) v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+tran 1n 8.15u
+.endc
+.include $ROOT/benches/write_codes.spice
+.end

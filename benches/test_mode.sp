@@ -1,0 +1,34 @@
+* andante TEST conversions
+
+* one TEST conversion with P unit 0 under test, then one with N unit 0, in RANGE 1 with
+* the inputs shorted at 0.6 V, less the differential offset vd (default 0)
+.param vd = 0
+vsup vdd_src 0 {vdd}
+vref vref_src 0 {vref}
+vinp inp_src 0 {0.6 + vd / 2}
+vinn inn_src 0 {0.6 - vd / 2}
+
+* track through each scan, sample edges at 8.4 and 17.4 us
+vclk s_clk 0 pwl(0 {vdd} 8400n {vdd} 8401n 0 9150n 0 9151n {vdd} 17400n {vdd} 17401n 0)
+vrst s_rst_n 0 pwl(0 0 100n 0 101n {vdd})
+vrange s_range 0 {vdd}
+vtest s_test 0 {vdd}
+vdelay0 s_delay0 0 0
+vdelay1 s_delay1 0 0
+
+* shift each map in from the MCU's side
+ascan [s_sclk_d s_sen_d s_sin_d] scan_source
+.model scan_source d_source input_file="$ROOT/tests/cases/scan_test.txt"
+abridge [s_sclk_d s_sen_d s_sin_d] [s_sclk s_sen s_sin] scan_levels
+.model scan_levels dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p input_load=1f
+
+.include $ROOT/spice/andante_logic_cosim.spice
+.include $ROOT/benches/harness.spice
+
+.control
+set num_threads=1
+save v(xadc.track_p) v(vinp) v(vinn) v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+tran 1n 18.15u
+.endc
+.include $ROOT/benches/write_codes.spice
+.end

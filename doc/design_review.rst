@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan of the macro was reviewed twice before design work, each time by
+reviewers who had no part in it and who worked concrete cases through it by
+hand. Each finding below was fixed in the plan or in the design, or is kept
+open on the sign-off pending list. The last column names the test or run that
+covers it; where that part is not built yet, it says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - RANGE 1 sampled at D = 512 compares the input with +0.6 V, so zero
+       reads 256 and every negative input clips.
+     - serious
+     - RANGE 1 samples at its own mid-code, D = 768, and DOUT reads
+       256 + D[8:0].
+     - convert row (RANGE 1 inputs of both signs), supply_ripple at
+       adc_range 1, logic testbench cases in RANGE 1
+   * - 2
+     - A TEST unit taken from groups 16 to 1 leaves its group short, so codes
+       496 to 511 cannot be reached and half the units read 511.
+     - serious
+     - The unit under test is taken from the parked 32-group in RANGE 1 and
+       steps toward its 0 level, landing near DOUT 520 where only the ladder
+       resolves.
+     - logic testbench (TEST on each side lands at 520, a planted 1% unit
+       error is recovered); one TEST conversion per side on transistors
+   * - 3
+     - With CLK high while the supplies ramp, the boost capacitors never
+       charge and the first code is wrong by hundreds of LSB.
+     - serious
+     - RST_N is held low through the ramp; while it is low the switches are
+       off and the boost capacitors charge.
+     - startup row at every corner, CLK high through the ramp
+   * - 4
+     - The CPU cost: the scan toggled 126 unit lines per shift, the logic as
+       transistors is large, and a 10 ps time step forced needless points.
+     - serious
+     - Unit lines are held while SCAN_EN is high, the power bench runs one
+       period, and every bench keeps TSTEP at 1 ns or more.
+     - the CPU times of every bench, recorded in :doc:`cpu_time`
+   * - 5
+     - Kit mismatch of one unit (about 0.09%) is below what an averaged weight
+       estimate resolves, so the search could sort noise.
+     - serious
+     - The model draws averaged estimates for a stated MCU procedure and is
+       judged mainly on the extracted array's systematic errors.
+     - not built yet: the model rows, on the pending list
+   * - 6
+     - A 10 uA ladder leaves 38 to 41 kohm at the mid tap at ss_cold, too
+       slow for the 8 LSB step of trial 7.
+     - minor
+     - About 25 uA per ladder.
+     - ladder block bench at ss_cold, conversion_time and dc_linearity rows
+   * - 7
+     - With 2% gain error the codes saturate inside full scale, so a
+       full-scale sine clips.
+     - minor
+     - The usable range is full scale less the gain error; DC inputs stay
+       within 95% of full scale.
+     - inputs of the dc, convert and stream benches; SNDR rows (model, not
+       built yet)
+   * - 8
+     - The boosted gate reaches 3.18 V at 1.98 V, so no device rule based on
+       the gate against the body can hold.
+     - minor
+     - The rule is gate-source, gate-drain and drain-source at most VDD, body
+       at VSS, junctions reverse biased.
+     - switch block bench, largest device voltage at ff_hot
+   * - 9
+     - A 50% duty clock leaves 500 ns for a conversion planned at 600 ns.
+     - minor
+     - CLK is high for 250 to 300 ns and low for 700 ns or more.
+     - every macro bench tracks for 250 ns
+   * - 10
+     - Every input sat at a bin centre, so the timeout never fired.
+     - minor
+     - One dc input sits exactly on a code transition.
+     - conversion_time row
+   * - 11
+     - A 1.05 us period visits only four ripple phases.
+     - minor
+     - The ripple bench runs at a 1.0125 us period, 16 phases in 16
+       conversions.
+     - supply_ripple row
+   * - 12
+     - In TEST the first decision was taken before the unit under test had
+       stepped, so a negative comparator offset cleared D[8] and the reading
+       stuck at 511.
+     - serious
+     - In TEST the first comparator decision is a dummy: the test unit steps
+       at its clock, and the nine real decisions follow, each one settling
+       delay later.
+     - logic testbench TEST cases; one TEST conversion per side on transistors
+   * - 13
+     - Comparator noise of about 0.1 LSB cannot dither the weight
+       measurement, so every TEST conversion can return one code.
+     - serious
+     - A small differential input swept over a whole number of LSBs in TEST,
+       and a model estimate from quantised conversions.
+     - not built yet: the MCU procedure and the model, on the pending list
+   * - 14
+     - READY clocks the logic and also ends the comparator clock, so the
+       latch's reset can race the capture of the decision behind the logic's
+       clock tree.
+     - serious
+     - DEC is held in a set-reset latch until the next decision, and READY
+       rises only once DEC holds the new decision.
+     - power bench, whose synthesised logic runs as transistors and whose
+       codes are a goal; the flow's hold constraint is not built yet
+   * - 15
+     - The TEST baseline with shorted inputs sits on the major carry, so its
+       error changes with the map.
+     - serious
+     - Step one fixed reference unit that stays parked in every map, and
+       subtract its reading, so that every reading lands near 520.
+     - not built yet: the MCU procedure and the model, on the pending list;
+       the logic already steps any unit coded 7
