@@ -1,7 +1,7 @@
 * andante power bench
 
-* the synthesised logic as kit cells; power over one 1 MS/s period after the first
-* conversion, and the codes of both conversions
+* the synthesised logic as kit cells; power over the first 1 MS/s period after reset,
+* from the start of its track phase, and the code of that conversion
 vsup vdd_src 0 {vdd}
 vref vref_src 0 {vref}
 vinp inp_src 0 0.8208984
@@ -23,9 +23,9 @@ vsin s_sin 0 0
 .control
 set num_threads=1
 save i(vsup) i(vref) v(xadc.track_p) v(vinp) v(vinn) v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-tran 1n 2.2u
-meas tran supply_a avg i(vsup) from=1.15u to=2.15u
-meas tran reference_a avg i(vref) from=1.15u to=2.15u
+tran 1n 1.15u
+meas tran supply_a avg i(vsup) from=0.15u to=1.15u
+meas tran reference_a avg i(vref) from=0.15u to=1.15u
 let vdd_uw = -supply_a * {vdd} * 1e6
 let reference_uw = -reference_a * {vref} * 1e6
 let total_uw = vdd_uw + reference_uw

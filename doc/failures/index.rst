@@ -1,0 +1,36 @@
+Design failures
+===============
+
+Each note below is a failure met while building the first cut, with its cause and fix. The figures in them come from block benches and macro benches on the schematic, run while designing at the corner that the note names.
+
+.. toctree::
+   :maxdepth: 1
+
+   01-supply-ports-past-hundred
+   02-cosim-time-reversal
+   03-coarse-time-step
+   04-timer-bias-current
+   05-ladder-tree
+   06-regular-vt-gates
+   07-boost-bottom-floating
+   08-switch-gate-drain-stress
+   09-long-channel-delay
+   10-switched-well
+   11-cascode-stress
+   12-preamp-gain
+   13-mirror-fingers
+   14-latch-early-decision
+   15-metastable-operating-point
+   16-comparator-bench-offset
+   17-ngspice-comparisons
+   18-noise-save
+   19-timer-first-delay
+   20-force-width
+   21-delay-setting-dropout
+   22-delay-overhead
+   23-reset-map-unknown
+   24-reset-at-time-zero
+   25-exact-ties
+   26-early-decision-not-caught
+   27-cosim-wide-ports
+   28-cosim-double-step
