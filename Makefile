@@ -58,12 +58,19 @@ test-mode: all
 test: all
 	tclsh tests/run.tcl
 
-# every sign-off configuration, whole
+# every sign-off configuration, whole; the block configurations run beside the macro's on two cores each
 signoff: all
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build
+	@status=0; pids=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|signoff/corners.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	  name=$$(basename $$config .toml); jobs=""; \
+	  [ $$name = adc ] || jobs="-j 2"; \
+	  signoff run $$config $$jobs > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in build/signoff-*.log; do echo "== $$log"; cat $$log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -30,6 +30,9 @@ xrdyload ready vss vss vdd vdd ready_buf sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
+
+* use the SPARSE solver even where KLU is the default, since KLU breaks .noise
+option sparse
 save inp inn xcmp.pre_p xcmp.pre_n
 
 * measure the low-frequency differential gain, gate to output

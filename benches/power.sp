@@ -22,12 +22,16 @@ vsin s_sin 0 0
 
 .control
 set num_threads=1
-save i(vsup) i(vref) v(xadc.track_p) v(vinp) v(vinn) v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+save i(vsup) i(vref) v(vdd_src) v(vref_src) v(xadc.track_p) v(vinp) v(vinn) v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 tran 1n 1.15u
-meas tran supply_a avg i(vsup) from=0.15u to=1.15u
-meas tran reference_a avg i(vref) from=0.15u to=1.15u
-let vdd_uw = -supply_a * {vdd} * 1e6
-let reference_uw = -reference_a * {vref} * 1e6
+
+* average the power drawn from each source over the period
+let supply_power = -v(vdd_src) * i(vsup)
+let reference_power = -v(vref_src) * i(vref)
+meas tran supply_w avg supply_power from=0.15u to=1.15u
+meas tran reference_w avg reference_power from=0.15u to=1.15u
+let vdd_uw = supply_w * 1e6
+let reference_uw = reference_w * 1e6
 let total_uw = vdd_uw + reference_uw
 print vdd_uw reference_uw total_uw
 .endc

@@ -34,3 +34,5 @@ Each note below is a failure met while building the first cut, with its cause an
    26-early-decision-not-caught
    27-cosim-wide-ports
    28-cosim-double-step
+   29-klu-noise
+   30-power-arithmetic

@@ -25,7 +25,23 @@ This is a first cut: every analog block is drawn as transistors and the whole ma
 
 The figures below come from the schematic: every analog block as transistors with estimated wire loads, and the logic co-simulated from its RTL (as synthesised kit cells in the power bench). The table is filled from the sign-off run of signoff/adc.toml; rows that are not met, and the parts not yet built, are listed in signoff/pending with their reasons.
 
-RESULTS_TABLE
+| Row of the specification | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| function: DC codes in both ranges after a scrambled map, error beyond the 4% gain allowance | at most 2 LSB | 0.00 LSB | every corner | schematic |
+| function_typical: a 125 kHz sine sampled at 1 MS/s | at most 2 LSB | 0.00 LSB | tt | schematic |
+| startup: first two conversions after the supplies ramp from zero | at most 2 LSB | 0.00 LSB | every corner | schematic |
+| conversion_time: sample edge to DONE, worst of 16 | at most 700 ns | 468.8 ns | ss_cold | schematic |
+| dc_linearity: 16 DC inputs, distance from the end-point line | at most 2 LSB | 0.74 LSB | tt | schematic |
+| dc_linearity_mismatch: the same with kit mismatch, 3 fixed seeds | at most 2 LSB | 1.07 LSB | tt, worst of 3 samples | schematic |
+| gain_error | at most 4% | 2.06% | ff_hot | schematic |
+| supply_ripple: 30 mVpp at 5 MHz and switching logic, distance from quiet codes | at most 1 LSB | 0 LSB | every corner, both ranges | schematic |
+| comparator_noise: estimate from .noise on the preamp, latch noise left out | at most 0.45 LSB rms (stretch 0.3) | 0.209 LSB rms | ff_hot | schematic |
+| power at 1.8 V and 1 MS/s, reference and ladders included, logic as kit cells | at most 600 uW | 135.0 uW (VDD 71.7, reference and ladders 63.4) | tt | schematic |
+| logic_bench and logic_reset: Icarus testbench around a behavioural array, reset test | 0 failures, 0 unknown outputs | 0 and 0 | no corner | RTL |
+| inl_reassigned, sndr_range0, sndr_range1, model_agreement | see the specification | not built yet | | model |
+| flow_routing, flow_setup_slack, flow_hold_slack | see the specification | not built yet | | flow |
+
+Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 85 C, R and C low), from the whole sign-off run of signoff/adc.toml on a clean clone of this tree (`make signoff`). In that run the noise and power decks printed no figure (a solver setting and a unit of the power arithmetic), so both were fixed and run again by themselves with `signoff sim`: the noise reads 0.174, 0.147 and 0.209 LSB rms at tt, ss_cold and ff_hot, and the power bench, whose logic is the synthesised netlist as kit cells, converted its input to 703 (ideal 700) and drew the power shown. TEST conversions at tt with the inputs shorted read 519 with P unit 0 under test and 519 with N unit 0 (`make test-mode`). The block budgets (switch, clock, DAC and ladder settling, preamp, latch, bias, timer) have their own rows in signoff/sampling.toml, signoff/comparator.toml and signoff/timer.toml; the timer's rows are run from a 2 uA stand-in for the bias block.
 
 ## Getting started
 
@@ -78,4 +94,4 @@ In TEST, the first comparator decision is discarded: at its clock the unit under
 
 ## Known limits of this cut
 
-The pending list, signoff/pending, names every row that is not met and every part not yet built, with its reason; CI prints it on every run.
+The pending list, signoff/pending, names every row that is not met and every part not yet built, with its reason; CI prints it on every run. The main ones are the real-number model and the assignment search, the layout of dac_side, and the logic's OpenROAD flow. One conversion costs 2.3 to 3 CPU-minutes on the schematic and a scan-in of the map about six conversions, so the whole sign-off run takes about 110 minutes on eight cores (doc/cpu_time.rst). The timer's default settling delay, sized against a 2 uA bias, reads 44 ns at ss_cold with the real bias block; the conversion still ends within 469 ns there.
