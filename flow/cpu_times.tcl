@@ -6,7 +6,23 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set spec [file join $root build signoff adc spec]
-set conversions {convert 6 stream 8 dc 16 ripple 18 startup 2 power 1 noise 0}
+
+# take each bench's conversion count from its post script's arguments
+set handle [open [file join $root signoff adc.toml] r]
+set config [read $handle]
+close $handle
+set conversions {}
+foreach {- bench body} [regexp -all -inline {\[\[bench\]\]\s*\nname = "(\w+)"([^\[]*)} $config] {
+    if {[regexp {codes\.tcl \w+ (\d+)} $body - count]} {
+        dict set conversions $bench $count
+    } elseif {[regexp {deck = } $body]} {
+        dict set conversions $bench 0
+    }
+}
+if {![dict exists $conversions dc]} {
+    puts stderr "cpu_times: signoff/adc.toml names no dc bench"
+    exit 1
+}
 
 if {![file isdirectory $spec]} {
     puts stderr "cpu_times: no sign-off run in $spec"
