@@ -69,7 +69,11 @@ signoff: all
 	  signoff run $$config $$jobs > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for log in build/signoff-*.log; do echo "== $$log"; cat $$log; done; \
+	for log in build/signoff-*.log; do \
+	  [ $$log = build/signoff-adc.log ] || { echo "== $$log"; cat $$log; }; \
+	done; \
+	echo "== build/signoff-adc.log"; cat build/signoff-adc.log; \
+	echo "== verdicts"; for log in build/signoff-*.log; do tail -n 1 $$log; done; \
 	exit $$status
 
 clean:
