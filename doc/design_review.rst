@@ -99,7 +99,11 @@ covers it; where that part is not built yet, it says so.
      - In TEST the first comparator decision is a dummy: the test unit steps
        at its clock, and the nine real decisions follow, each one settling
        delay later.
-     - logic testbench TEST cases; one TEST conversion per side on transistors
+     - logic testbench TEST cases (one with a -0.25 LSB offset); one TEST
+       conversion per side on transistors at tt with the inputs shorted
+       (519 and 519) and with a -1 LSB differential input standing in for a
+       negative comparator offset (518 and 518, where the fault gave 511),
+       both with ``make test-mode``
    * - 13
      - Comparator noise of about 0.1 LSB cannot dither the weight
        measurement, so every TEST conversion can return one code.

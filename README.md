@@ -41,7 +41,7 @@ The figures below come from the schematic: every analog block as transistors wit
 | inl_reassigned, sndr_range0, sndr_range1, model_agreement | see the specification | not built yet | | model |
 | flow_routing, flow_setup_slack, flow_hold_slack | see the specification | not built yet | | flow |
 
-Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 85 C, R and C low), from the whole sign-off run of signoff/adc.toml on a clean clone of this tree (`make signoff`). In that run the noise and power decks printed no figure (a solver setting and a unit of the power arithmetic), so both were fixed and run again by themselves with `signoff sim`: the noise reads 0.174, 0.147 and 0.209 LSB rms at tt, ss_cold and ff_hot, and the power bench, whose logic is the synthesised netlist as kit cells, converted its input to 703 (ideal 700) and drew the power shown. TEST conversions at tt with the inputs shorted read 519 with P unit 0 under test and 519 with N unit 0 (`make test-mode`). The block budgets (switch, clock, DAC and ladder settling, preamp, latch, bias, timer) have their own rows in signoff/sampling.toml, signoff/comparator.toml and signoff/timer.toml; the timer's rows are run from a 2 uA stand-in for the bias block.
+Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 85 C, R and C low), from the whole sign-off run of signoff/adc.toml on a clean clone of this tree (`make signoff`). In that run the noise and power decks printed no figure (a solver setting and a unit of the power arithmetic), so both were fixed and run again by themselves with `signoff sim`: the noise reads 0.174, 0.147 and 0.209 LSB rms at tt, ss_cold and ff_hot, and the power bench, whose logic is the synthesised netlist as kit cells, converted its input to 703 (ideal 700) and drew the power shown. TEST conversions at tt with the inputs shorted read 519 with P unit 0 under test and 519 with N unit 0 (`make test-mode`), and 518 and 518 with a -1 LSB differential input standing in for a negative comparator offset (`make test-mode OFFSET=-0.00234`), where an early first decision would read 511. The block budgets (switch, clock, DAC and ladder settling, preamp, latch, bias, timer) have their own rows in signoff/sampling.toml, signoff/comparator.toml and signoff/timer.toml; the timer's rows are run from a 2 uA stand-in for the bias block.
 
 ## Getting started
 
