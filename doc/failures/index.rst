@@ -36,3 +36,4 @@ Each note below is a failure met while building the first cut, with its cause an
    28-cosim-double-step
    29-klu-noise
    30-power-arithmetic
+   31-goal-on-a-bench-figure
