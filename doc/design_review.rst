@@ -119,7 +119,8 @@ covers it; where that part is not built yet, it says so.
      - DEC is held in a set-reset latch until the next decision, and READY
        rises only once DEC holds the new decision.
      - power bench, whose synthesised logic runs as transistors and whose
-       codes are the project's own row power_codes; the flow's hold constraint is not built yet
+       code is judged by the project's own row power_codes; the flow's hold
+       constraint is not built yet
    * - 15
      - The TEST baseline with shorted inputs sits on the major carry, so its
        error changes with the map.

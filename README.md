@@ -42,7 +42,7 @@ The figures below come from the schematic: every analog block as transistors wit
 | inl_reassigned, sndr_range0, sndr_range1, model_agreement | see the specification | not built yet | | model |
 | flow_routing, flow_setup_slack, flow_hold_slack | see the specification | not built yet | | flow |
 
-Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 85 C, R and C low), from the whole sign-off run of signoff/adc.toml in a run of .ci/run on a clean clone of this tree on 2026-12-23 (75 minutes on 8 cores). That run ended SIGNOFF FAIL only because of a [[goal]] on the power bench's code, which signoff could not judge, as a goal bounds only the figures of rows; it is now the project's own row power_codes (at most 2 LSB, at tt), and the power bench of that run converted its input to 703 for an ideal 700, which is 0 LSB beyond the gain allowance. The same row was then run alone at tt in a configuration of its own. TEST conversions at tt with the inputs shorted read 519 with P unit 0 under test and 519 with N unit 0 (`make test-mode`), and 518 and 518 with a -1 LSB differential input standing in for a negative comparator offset (`make test-mode OFFSET=-0.00234`), where an early first decision would read 511. The block budgets (switch, clock, DAC and ladder settling, preamp, latch, bias, timer) have their own rows in signoff/sampling.toml, signoff/comparator.toml and signoff/timer.toml; the timer's rows are run from a 2 uA stand-in for the bias block. Those three configurations also run at the crossings ss_hot (1.62 V, 85 C, R and C high) and ff_cold (1.98 V, -40 C, R and C low), where every row was met in a run of each on 2026-12-23.
+Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 85 C, R and C low), from the whole sign-off run of signoff/adc.toml in the run of .ci/run on a clean clone of this tree that started at 12:28 on 2026-12-23 (75 minutes on 8 cores, SIGNOFF OPEN: every row that failed is on the pending list). An earlier whole run that day gave the same figures. TEST conversions at tt with the inputs shorted read 519 with P unit 0 under test and 519 with N unit 0 (`make test-mode`), and 518 and 518 with a -1 LSB differential input standing in for a negative comparator offset (`make test-mode OFFSET=-0.00234`), where an early first decision would read 511. The block budgets (switch, clock, DAC and ladder settling, preamp, latch, bias, timer) have their own rows in signoff/sampling.toml, signoff/comparator.toml and signoff/timer.toml; the timer's rows are run from a 2 uA stand-in for the bias block. Those three configurations also run at the crossings ss_hot (1.62 V, 85 C, R and C high) and ff_cold (1.98 V, -40 C, R and C low), where every row was met in a run of each on 2026-12-23.
 
 ## Getting started
 
