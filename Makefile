@@ -9,7 +9,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists logic synth convert test-mode test signoff clean
+.PHONY: all netlists logic synth convert test-mode reference crossings test signoff clean
 
 all: netlists logic synth
 
@@ -44,6 +44,15 @@ build/synth/andante_logic.json: $(RTL) flow/synth.tcl
 build/synth/andante_logic.spice: build/synth/andante_logic.json flow/logic_spice.tcl spice/andante_logic_cosim.spice
 	tclsh flow/logic_spice.tcl $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice spice/andante_logic_cosim.spice $@
 
+# layout of the DAC array, painted by Magic into build/layout/
+.PHONY: layout
+layout: build/layout/dac_array.gds
+
+build/layout/dac_array.gds: layout/dac_array.tcl
+	@mkdir -p build/layout
+	OUT=build/layout magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_array.tcl > build/layout/magic.log 2>&1
+	@grep -q '^wrote build/layout/dac_array.gds' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+
 # one conversion at typical: make convert VD=0.3
 VD ?= 0.3
 OFFSET ?= 0
@@ -54,6 +63,24 @@ convert: all
 test-mode: all
 	signoff sim signoff/adc.toml test_mode --corner tt --at vd=$(OFFSET)
 
+# the dc bench at tt with the sign-off settings and with the reference settings, codes side by side
+reference: all
+	signoff sim signoff/reference/adc_reference.toml dc --corner tt --samples 0
+	signoff sim signoff/adc.toml dc --corner tt --samples 0
+	@for config in adc_reference adc; do \
+	  echo "== $$config"; grep '^codes: sample' build/signoff/$$config.sim.dc/spec/dc/tt/post.log; \
+	done
+
+# every block bench and the macro's single bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high
+crossings: all
+	@for config in sampling comparator timer; do \
+	  benches=$$(awk '/^\[\[bench\]\]/ { getline; gsub(/"/, "", $$3); print $$3 }' signoff/$$config.toml); \
+	  signoff sim signoff/$$config.toml $$benches -j 4 \
+	    -D corners=crossings/corners --corner $(CROSSINGS) --out build/crossings/$$config; \
+	done
+	signoff sim signoff/crossings/macro.toml single -j 4 --at vd=0.3,-0.7,1.18 --out build/crossings/macro
+
 # the project's own tests
 test: all
 	tclsh tests/run.tcl
@@ -63,7 +90,7 @@ signoff: all
 	@mkdir -p build
 	@status=0; pids=""; \
 	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|signoff/corners.toml) continue;; esac; \
+	  case $$config in *.limits.toml|signoff/corners.toml|signoff/macro.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); jobs=""; \
 	  [ $$name = adc ] || jobs="-j 2"; \
 	  signoff run $$config $$jobs > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \

@@ -4,7 +4,7 @@ namespace eval codes {
     # 1.2 V over 512 codes on each side of zero
     variable lsb [expr {1.2 / 512.0}]
     variable gain_allowance 0.04
-    variable columns {time track vinp vinn done dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9}
+    variable columns {time clk inp inn done dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9}
 }
 
 # Read a table that ngspice's wrdata wrote with one scale and vector names
@@ -98,16 +98,18 @@ proc codes::value_at {times values at} {
 }
 
 # One record a conversion: sample time, differential input, code, time to DONE
+# The sample edge is the falling edge of the CLK pin, and the input is read at the sources,
+# ahead of their 100 ohm, so that a kick from the switches does not hide in it.
 proc codes::conversions {table vdd} {
     set times [dict get $table time]
     set half [expr {$vdd / 2.0}]
-    set samples [crossings $times [dict get $table track] $half fall]
+    set samples [crossings $times [dict get $table clk] $half fall]
     set dones [crossings $times [dict get $table done] $half rise]
 
     set records {}
     foreach sample $samples next [concat [lrange $samples 1 end] [list [lindex $times end]]] {
-        set vd [expr {[value_at $times [dict get $table vinp] $sample]
-                      - [value_at $times [dict get $table vinn] $sample]}]
+        set vd [expr {[value_at $times [dict get $table inp] $sample]
+                      - [value_at $times [dict get $table inn] $sample]}]
 
         # read the code 1 ns after DONE rises, before the next sample edge
         set done {}
@@ -243,11 +245,13 @@ proc codes::report {mode path vdd expected {quiet 2}} {
             puts [format "error_lsb = %d" [ripple_error $records $quiet]]
         }
         code {
-            set code [lindex $records end 2]
+            lassign [lindex $records end] - vd code time
             if {$code eq "none"} {
                 error "the last conversion gave no code"
             }
             puts "code = $code"
+            puts "ideal = [ideal $vd]"
+            puts [format "conversion_ns = %.1f" $time]
         }
         default {
             error "unknown mode $mode"

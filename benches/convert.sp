@@ -4,15 +4,15 @@
 * bin centres (codes 85, 512 and 939 in RANGE 0, then 300, 512 and 724 in RANGE 1)
 vsup vdd_src 0 {vdd}
 vref vref_src 0 {vref}
-vinp inp_src 0 pwl(0 0.1001953 9150n 0.1001953 9151n 0.6005859 10150n 0.6005859 10151n 1.1009766
-+ 11150n 1.1009766 11151n 0.3521484 12150n 0.3521484 12151n 0.6005859 13150n 0.6005859 13151n 0.8490234)
-vinn inn_src 0 pwl(0 1.0998047 9150n 1.0998047 9151n 0.5994141 10150n 0.5994141 10151n 0.0990234
-+ 11150n 0.0990234 11151n 0.8478516 12150n 0.8478516 12151n 0.5994141 13150n 0.5994141 13151n 0.3509766)
+vinp inp_src 0 pwl(0 0.1001953 3150n 0.1001953 3151n 0.6005859 4150n 0.6005859 4151n 1.1009766
++ 5150n 1.1009766 5151n 0.3521484 6150n 0.3521484 6151n 0.6005859 7150n 0.6005859 7151n 0.8490234)
+vinn inn_src 0 pwl(0 1.0998047 3150n 1.0998047 3151n 0.5994141 4150n 0.5994141 4151n 0.0990234
++ 5150n 0.0990234 5151n 0.8478516 6150n 0.8478516 6151n 0.5994141 7150n 0.5994141 7151n 0.3509766)
 
-* track through the scan, then 250 ns track phases from 8.15 us; RANGE 1 from the fourth conversion
-vclk s_clk 0 pulse({vdd} 0 8400n 1n 1n 750n 1u)
+* track through the scan, then 250 ns track phases from 2.15 us; RANGE 1 from the fourth conversion
+vclk s_clk 0 pulse({vdd} 0 2400n 1n 1n 750n 1u)
 vrst s_rst_n 0 pwl(0 0 100n 0 101n {vdd})
-vrange s_range 0 pwl(0 0 11150n 0 11151n {vdd})
+vrange s_range 0 pwl(0 0 5150n 0 5151n {vdd})
 vtest s_test 0 0
 vdelay0 s_delay0 0 0
 vdelay1 s_delay1 0 0
@@ -28,8 +28,8 @@ abridge [s_sclk_d s_sen_d s_sin_d] [s_sclk s_sen s_sin] scan_levels
 
 .control
 set num_threads=1
-save v(xadc.track_p) v(vinp) v(vinn) v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-tran 1n 14.15u
+save v(clk) v(inp_src) v(inn_src) v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+tran 1n 8.15u 0 $max_step
 .endc
 .include $ROOT/benches/write_codes.spice
 .end

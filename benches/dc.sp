@@ -33,8 +33,8 @@ vsin s_sin 0 0
 
 .control
 set num_threads=1
-save v(xadc.track_p) v(vinp) v(vinn) v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-tran 1n 16.15u
+save v(clk) v(inp_src) v(inn_src) v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+tran 1n 16.15u 0 $max_step
 .endc
 .include $ROOT/benches/write_codes.spice
 .end

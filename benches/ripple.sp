@@ -22,24 +22,17 @@ vsclk s_sclk 0 0
 vsen s_sen 0 0
 vsin s_sin 0 0
 
-* MCU logic beside the macro: four kit inverters toggling 50 fF loads at 12.5 MHz on VDD and VSS
-vagg s_agg 0 pulse(0 {vdd} 2.175u 200p 200p 39.8n 80n)
-xagg0 s_agg vss vss vdd vdd agg0 sky130_fd_sc_hd__inv_4
-xagg1 agg0 vss vss vdd vdd agg1 sky130_fd_sc_hd__inv_4
-xagg2 agg1 vss vss vdd vdd agg2 sky130_fd_sc_hd__inv_4
-xagg3 agg2 vss vss vdd vdd agg3 sky130_fd_sc_hd__inv_4
-cagg0 agg0 vss 50f
-cagg1 agg1 vss 50f
-cagg2 agg2 vss 50f
-cagg3 agg3 vss 50f
+* MCU logic beside the macro, from the first disturbed conversion
+.param agg_start = 2.175u
+.include $ROOT/benches/aggressor.spice
 
 .include $ROOT/spice/andante_logic_cosim.spice
 .include $ROOT/benches/harness.spice
 
 .control
 set num_threads=1
-save v(xadc.track_p) v(vinp) v(vinn) v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-tran 1n 18.35u
+save v(clk) v(inp_src) v(inn_src) v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+tran 1n 18.35u 0 $max_step
 .endc
 .include $ROOT/benches/write_codes.spice
 .end

@@ -8,8 +8,8 @@ vref vref_src 0 {vref}
 vinp inp_src 0 {0.6 + vd / 2}
 vinn inn_src 0 {0.6 - vd / 2}
 
-* track through each scan, sample edges at 8.4 and 17.4 us
-vclk s_clk 0 pwl(0 {vdd} 8400n {vdd} 8401n 0 9150n 0 9151n {vdd} 17400n {vdd} 17401n 0)
+* track through each scan, sample edges at 2.4 and 5.4 us
+vclk s_clk 0 pwl(0 {vdd} 2400n {vdd} 2401n 0 3150n 0 3151n {vdd} 5400n {vdd} 5401n 0)
 vrst s_rst_n 0 pwl(0 0 100n 0 101n {vdd})
 vrange s_range 0 {vdd}
 vtest s_test 0 {vdd}
@@ -27,8 +27,8 @@ abridge [s_sclk_d s_sen_d s_sin_d] [s_sclk s_sen s_sin] scan_levels
 
 .control
 set num_threads=1
-save v(xadc.track_p) v(vinp) v(vinn) v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-tran 1n 18.15u
+save v(clk) v(inp_src) v(inn_src) v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+tran 1n 6.15u 0 $max_step
 .endc
 .include $ROOT/benches/write_codes.spice
 .end

@@ -1,8 +1,8 @@
 * Waveforms for the conversion figures
 .control
-let track = v(xadc.track_p)
-let vinp = v(vinp)
-let vinn = v(vinn)
+let clk = v(clk)
+let inp = v(inp_src)
+let inn = v(inn_src)
 let done = v(done)
 let dout0 = v(dout0)
 let dout1 = v(dout1)
@@ -16,5 +16,8 @@ let dout8 = v(dout8)
 let dout9 = v(dout9)
 set wr_singlescale
 set wr_vecnames
-wrdata codes.txt track vinp vinn done dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
+wrdata codes.txt clk inp inn done dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
+
+* report the simulator's own time and step counts
+rusage all
 .endc

@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan of the macro was reviewed twice before design work, each time by
-reviewers who had no part in it and who worked concrete cases through it by
-hand. Each finding below was fixed in the plan or in the design, or is kept
-open on the sign-off pending list. The last column names the test or run that
-covers it; where that part is not built yet, it says so.
+reviewers who had no part in it: the plan was reviewed by reading, with
+concrete cases worked through it. The first cut was then reviewed the same
+way, with two single conversions run to look at waveforms and a set of runs
+that measured where a conversion's CPU time goes (rows 16 to 24). Each finding
+below was fixed in the plan or in the design, or is kept open on the sign-off
+pending list. The last column names the test or run that covers it; where that
+part is not built yet, it says so.
 
 .. list-table::
    :header-rows: 1

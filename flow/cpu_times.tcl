@@ -1,13 +1,16 @@
-# CPU times of the macro benches from a sign-off run
+# CPU times of a sign-off run
 #
-# Writes doc/cpu_time.rst from build/signoff/adc/spec: each run is one ngspice
-# thread, so its time is taken from the birth of its log to the last write of
-# its post script's log (or of its own log, where it has no post script).
+# Writes doc/cpu_time.rst from the ngspice logs of the last whole sign-off run in
+# build/signoff: every run's own analysis and netlist-loading times, as its rusage
+# report prints them, summed by configuration and bench against the 250-minute budget.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set spec [file join $root build signoff adc spec]
+set runs_folder [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root build signoff]}]
+set output [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root doc cpu_time.rst]}]
+set configurations {adc sampling comparator timer dac_array}
+set budget_minutes 250
 
-# take each bench's conversion count from its post script's arguments
+# take each macro bench's conversion count from its post script's arguments
 set handle [open [file join $root signoff adc.toml] r]
 set config [read $handle]
 close $handle
@@ -15,74 +18,94 @@ set conversions {}
 foreach {- bench body} [regexp -all -inline {\[\[bench\]\]\s*\nname = "(\w+)"([^\[]*)} $config] {
     if {[regexp {codes\.tcl \w+ (\d+)} $body - count]} {
         dict set conversions $bench $count
-    } elseif {[regexp {deck = } $body]} {
-        dict set conversions $bench 0
     }
 }
-if {![dict exists $conversions dc]} {
-    puts stderr "cpu_times: signoff/adc.toml names no dc bench"
-    exit 1
+
+# Seconds of ngspice's own time in one log: the last rusage report's analysis and loading times
+proc ngspice_seconds {log} {
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    set analysis [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text]
+    set loading [regexp -all -inline {Netlist loading time = ([0-9.eE+-]+)} $text]
+    if {[llength $analysis] == 0 || [llength $loading] == 0} {
+        error "$log has no rusage report"
+    }
+    set seconds [expr {[lindex $analysis end] + [lindex $loading end]}]
+    if {![string is double -strict $seconds] || $seconds < 0} {
+        error "$log has an unreadable rusage report"
+    }
+    return $seconds
 }
 
-if {![file isdirectory $spec]} {
-    puts stderr "cpu_times: no sign-off run in $spec"
-    exit 1
-}
-
+# every ngspice run of every configuration, faults included
 set rows {}
-foreach bench_dir [lsort [glob -nocomplain -type d -directory $spec *]] {
-    set bench [file tail $bench_dir]
-    if {![dict exists $conversions $bench]} {
-        continue
+set total 0.0
+set runs 0
+foreach name $configurations {
+    set folder [file join $runs_folder $name]
+    if {![file isdirectory $folder]} {
+        puts stderr "cpu_times: no sign-off run of $name in $folder"
+        exit 1
     }
-    foreach run_dir [lsort [glob -nocomplain -type d -directory $bench_dir *]] {
-        set log [file join $run_dir run.log]
-        set post [file join $run_dir post.log]
-        if {![file exists $log]} {
-            puts stderr "cpu_times: $run_dir has no log"
+    set logs [split [string trim [exec find $folder -name run.log]] "\n"]
+    if {[llength $logs] == 0 || [lindex $logs 0] eq ""} {
+        puts stderr "cpu_times: $name has no ngspice log"
+        exit 1
+    }
+    set by_bench {}
+    foreach log [lsort $logs] {
+        set parts [file split [string range [file dirname $log] [string length $folder] end]]
+        set kind [lindex $parts 1]
+        set bench [expr {$kind eq "spec" ? [lindex $parts 2] : "$kind [lindex $parts 2]"}]
+        if {[catch {ngspice_seconds $log} seconds]} {
+            puts stderr "cpu_times: $seconds"
             exit 1
         }
-        set born [exec stat -c %W $log]
-        if {![string is integer -strict $born] || $born <= 0} {
-            puts stderr "cpu_times: the file system gives no birth time for $log"
-            exit 1
-        }
-        set end [file mtime [expr {[file exists $post] ? $post : $log}]]
-        set seconds [expr {$end - $born}]
-        set count [dict get $conversions $bench]
-        set each [expr {$count > 0 ? [format %.1f [expr {$seconds / 60.0 / $count}]] : "-"}]
-        lappend rows [list $bench [file tail $run_dir] [format %.1f [expr {$seconds / 60.0}]] $count $each]
-        puts "cpu_times: $bench [file tail $run_dir] $seconds s"
+        dict incr runs_of $name,$bench
+        dict set by_bench $bench [expr {[dict exists $by_bench $bench] ? [dict get $by_bench $bench] + $seconds : $seconds}]
+        set total [expr {$total + $seconds}]
+        incr runs
+    }
+    dict for {bench seconds} $by_bench {
+        set count [expr {$name eq "adc" && [dict exists $conversions $bench] ? [dict get $conversions $bench] * [dict get $runs_of $name,$bench] : "-"}]
+        set each [expr {$count ne "-" && $count > 0 ? [format %.2f [expr {$seconds / 60.0 / $count}]] : "-"}]
+        lappend rows [list $name $bench [dict get $runs_of $name,$bench] [format %.1f [expr {$seconds / 60.0}]] $count $each]
+        puts [format "cpu_times: %s %s, %d runs, %.1f CPU-minutes" $name $bench [dict get $runs_of $name,$bench] [expr {$seconds / 60.0}]]
     }
 }
+set total_minutes [expr {$total / 60.0}]
+puts [format "cpu_times: %d runs, %.1f CPU-minutes against %d" $runs $total_minutes $budget_minutes]
 
-set out [open [file join $root doc cpu_time.rst] w]
-puts $out "CPU time of the macro benches"
-puts $out "============================="
+set out [open $output w]
+puts $out "CPU time of the sign-off"
+puts $out "========================"
 puts $out ""
-puts $out "Generated by flow/cpu_times.tcl from the last whole sign-off run of signoff/adc.toml"
-puts $out "on the schematic. Each run is one ngspice thread, and its time is the span from the"
-puts $out "birth of its log to the end of its post script, so it includes the reading of the"
-puts $out "models. Eight runs shared the eight cores, and other runs shared them at times (the"
-puts $out "block configurations at the start of a CI run), so the figures bound a run's own cost."
-puts $out "A convert run includes the scan-in of the 378-bit map, so its minutes a conversion"
-puts $out "overstate a conversion's cost."
+puts $out "Generated by flow/cpu_times.tcl from the ngspice logs of the last whole sign-off run"
+puts $out "(make signoff) in build/signoff. Each figure is ngspice's own time from the rusage"
+puts $out "report at the end of every run, analysis plus netlist loading, summed over the runs"
+puts $out "of a bench at every corner and sample, and over the planted faults' runs. Magic,"
+puts $out "netgen, KLayout and Icarus are not counted."
+puts $out ""
+puts $out [format "The whole sign-off took %.1f CPU-minutes of ngspice in %d runs, against a budget of %d." $total_minutes $runs $budget_minutes]
 puts $out ""
 puts $out ".. list-table::"
 puts $out "   :header-rows: 1"
 puts $out ""
-puts $out "   * - Bench"
-puts $out "     - Corner or sample"
-puts $out "     - Minutes"
+puts $out "   * - Configuration"
+puts $out "     - Bench"
+puts $out "     - Runs"
+puts $out "     - CPU-minutes"
 puts $out "     - Conversions"
-puts $out "     - Minutes a conversion"
+puts $out "     - CPU-minutes a conversion"
 foreach row $rows {
-    lassign $row bench where minutes count each
-    puts $out "   * - $bench"
-    puts $out "     - $where"
-    puts $out "     - $minutes"
+    lassign $row name bench count minutes conversions_run each
+    puts $out "   * - $name"
+    puts $out "     - $bench"
     puts $out "     - $count"
+    puts $out "     - $minutes"
+    puts $out "     - $conversions_run"
     puts $out "     - $each"
 }
 close $out
-puts "cpu_times: wrote doc/cpu_time.rst"
+puts "cpu_times: wrote $output"

@@ -40,7 +40,7 @@ xdecap VREFP VREFN VSS reference_decap
 * compare and pace the trials
 xbias VBP VBN VDD VSS bias
 xcomparator TOPP TOPN CKC DEC READY VBP VDD VSS comparator
-xtimer TRACK_T READY DONE RST_NB DELAY0_B DELAY1_B VBN CKC FORCE VDD VSS async_timer
+xtimer TRACK_T READY DONE RST_NB DELAY0_B DELAY1_B CKC FORCE STEP VDD VSS async_timer
 
 * estimated wire loads of the timing nets, about 150 um each
 cw_ckc CKC VSS 20f
@@ -48,10 +48,17 @@ cw_ready READY VSS 20f
 cw_dec DEC VSS 20f
 cw_force FORCE VSS 20f
 
+* estimated wire loads of the sample clocks, about 100 um to each switch, and of the comparator bias
+cw_track_p TRACK_P VSS 15f
+cw_track_n TRACK_N VSS 15f
+cw_vbp VBP VSS 15f
+
 * receive the comparator and the clock into the logic
 xrx_track TRACK_L VSS VSS VDD VDD TRACK_LB sky130_fd_sc_hd__buf_1
-xrx_ready READY VSS VSS VDD VDD READY_L sky130_fd_sc_hd__buf_1
-xrx_force FORCE VSS VSS VDD VDD FORCE_L sky130_fd_sc_hd__buf_1
+* STEP, the timer's widened step clock, rises with READY or FORCE and is held to the next CKC.
+* It already includes FORCE, so the logic's FORCE input is held low.
+xrx_ready STEP VSS VSS VDD VDD READY_L sky130_fd_sc_hd__buf_1
+xrx_force VSS VSS VSS VDD VDD FORCE_L sky130_fd_sc_hd__buf_1
 xrx_dec DEC VSS VSS VDD VDD DEC_L sky130_fd_sc_hd__buf_1
 
 * SAR logic

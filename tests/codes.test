@@ -9,7 +9,7 @@ set lsb [expr {1.2 / 512.0}]
 # Write a waveform table of conversions: each is {vd code done_after_ns}
 proc write_table {path conversions {extra ""}} {
     set handle [open $path w]
-    puts $handle "time track vinp vinn done dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9"
+    puts $handle "time clk inp inn done dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9"
     set index 0
     set code_before 0
     foreach conversion $conversions {
@@ -169,7 +169,7 @@ test garbled-2 {a short line fails} -body {
 
 test garbled-3 {a missing column fails} -body {
     set handle [open $table w]
-    puts $handle "time track vinp vinn done\n0 0 0 0 0\n1 0 0 0 0\n2 0 0 0 0"
+    puts $handle "time clk inp inn done\n0 0 0 0 0\n1 0 0 0 0\n2 0 0 0 0"
     close $handle
     codes::read_table $table
 } -returnCodes error -match glob -result {*no column dout0}

@@ -65,13 +65,13 @@ C {lab_pin.sym} 760 360 0 0 {name=l8_G lab=VBP}
 C {lab_pin.sym} 800 330 0 0 {name=l8_S lab=VDD}
 C {lab_pin.sym} 800 360 0 0 {name=l8_B lab=VDD}
 T {tail unit, 9 units against the 2 of the bias diode give 4.5 x its current, 13 uA at tt} 720 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 360 0 0 {name=M1 W=10 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 360 0 0 {name=M1 W=6 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1140 390 0 0 {name=l9_D lab=OUTN}
 C {lab_pin.sym} 1100 360 0 0 {name=l9_G lab=INP}
 C {lab_pin.sym} 1140 330 0 0 {name=l9_S lab=TAIL}
 C {lab_pin.sym} 1140 360 0 0 {name=l9_B lab=VDD}
-T {input, W 10 keeps it near weak inversion for gm, L 0.5 for output resistance, body at VDD lifts TAIL for drain headroom} 1060 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 360 0 0 {name=M2 W=10 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {input, W 6: gain against top-plate load (dac_attenuation), L 0.5 for output resistance, body at VDD lifts TAIL for drain headroom} 1060 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 360 0 0 {name=M2 W=6 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1480 390 0 0 {name=l10_D lab=OUTP}
 C {lab_pin.sym} 1440 360 0 0 {name=l10_G lab=INN}
 C {lab_pin.sym} 1480 330 0 0 {name=l10_S lab=TAIL}

@@ -14,7 +14,7 @@ xcmp cm cm ckc dec ready vbp vdd vss comparator
 .include $ROOT/spice/comparator.spice
 .nodeset v(dec)=0
 
-* load VBN with one timer unit, the W 1 L 2 nfet of the VBN diode
+* load VBN with one unit, the W 1 L 2 nfet of the VBN diode
 xtimer timer_drain vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vtimer timer_drain 0 {vdd/2}
 

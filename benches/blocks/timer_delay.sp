@@ -1,13 +1,12 @@
 * async timer: settling delay of each DELAY setting
 
-* one timer with its bias, comparator and loads
-* The bias stand-in is the W=1 L=2 reference nfet carrying 2 uA.
+* one timer with a comparator stand-in and its loads
+* The timer's delays are set by its own poly resistors and gate-oxide capacitors, so it takes no bias.
 * READY rises about 3 ns after CKC through kit delay cells and falls with CKC, as the latch's does.
 * The two inv_4 load CKC more heavily than the latch's own clock input.
-.subckt fixture track done rst_n delay0 delay1 ckc ready force vdd vdd_timer
-iref vdd vbn 2u
-xref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-xtimer track ready done rst_n delay0 delay1 vbn ckc force vdd_timer 0 async_timer
+* STEP carries its own 20 fF wire load inside the timer.
+.subckt fixture track done rst_n delay0 delay1 ckc ready force step vdd vdd_timer
+xtimer track ready done rst_n delay0 delay1 ckc force step vdd_timer 0 async_timer
 xdelay1 ckc 0 0 vdd vdd late1 sky130_fd_sc_hd__dlygate4sd3_1
 xdelay2 late1 0 0 vdd vdd late2 sky130_fd_sc_hd__dlygate4sd3_1
 xdelay3 late2 0 0 vdd vdd late3 sky130_fd_sc_hd__dlygate4sd3_1
@@ -18,6 +17,7 @@ xready ckc late6 0 0 vdd vdd ready sky130_fd_sc_hd__and2_1
 xclock1 ckc 0 0 vdd vdd clock1 sky130_fd_sc_hd__inv_4
 xclock2 ckc 0 0 vdd vdd clock2 sky130_fd_sc_hd__inv_4
 xreceiver force 0 0 vdd vdd force_received sky130_fd_sc_hd__buf_1
+xstep_receiver step 0 0 vdd vdd step_received sky130_fd_sc_hd__buf_1
 * estimated wire loads
 cw_ckc ckc 0 20f
 cw_ready ready 0 20f
@@ -41,17 +41,17 @@ xhigh high_in 0 0 vdd vdd high sky130_fd_sc_hd__buf_1
 xlow low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_1
 
 * DELAY = 0 to 3
-x0 track done rst_n low low ckc0 ready0 force0 vdd vdd_timer fixture
-x1 track done rst_n high low ckc1 ready1 force1 vdd vdd fixture
-x2 track done rst_n low high ckc2 ready2 force2 vdd vdd fixture
-x3 track done rst_n high high ckc3 ready3 force3 vdd vdd fixture
+x0 track done rst_n low low ckc0 ready0 force0 step0 vdd vdd_timer fixture
+x1 track done rst_n high low ckc1 ready1 force1 step1 vdd vdd fixture
+x2 track done rst_n low high ckc2 ready2 force2 step2 vdd vdd fixture
+x3 track done rst_n high high ckc3 ready3 force3 step3 vdd vdd fixture
 
 .csparam half = {vdd/2}
 .csparam supply = {vdd}
 
 .control
 set num_threads=1
-save i(vtimer) v(track) v(ckc0) v(ready0) v(force0) v(ckc1) v(ready1) v(force1) v(ckc2) v(ready2) v(force2) v(ckc3) v(ready3) v(force3)
+save i(vtimer) v(track) v(ckc0) v(ready0) v(force0) v(step0) v(ckc1) v(ready1) v(force1) v(step1) v(ckc2) v(ready2) v(force2) v(step2) v(ckc3) v(ready3) v(force3) v(step3)
 tran 0.1n 520n
 let failed = 0
 
@@ -130,6 +130,69 @@ let force_pulses = force_pulses + mean(level[1,count-1] * (1 - level[0,count-2])
 let level = v(force3) gt half
 let force_pulses = force_pulses + mean(level[1,count-1] * (1 - level[0,count-2])) * (count - 1)
 
+* STEP: rises with READY, held to the next CKC; the shortest pulses are those of DELAY 1
+let step_lag = 0
+let step_lead = 1
+let step_width = 1
+foreach k 1 2 3 4
+  let up = -1
+  let down = -1
+  let ready_up = -1
+  meas tran up when v(step1)=half rise=$k
+  meas tran down when v(step1)=half fall=$k
+  meas tran ready_up when v(ready1)=half rise=$k
+  if up < 0 or down < 0 or ready_up < 0
+    let failed = failed + 1
+  end
+  if up - ready_up > step_lag
+    let step_lag = up - ready_up
+  end
+  if up - ready_up < step_lead
+    let step_lead = up - ready_up
+  end
+  if down - up < step_width
+    let step_width = down - up
+  end
+end
+foreach k 1 2 3 4
+  let up = -1
+  let ready_up = -1
+  meas tran up when v(step0)=half rise=$k
+  meas tran ready_up when v(ready0)=half rise=$k
+  if up < 0 or ready_up < 0
+    let failed = failed + 1
+  end
+  if up - ready_up > step_lag
+    let step_lag = up - ready_up
+  end
+  if up - ready_up < step_lead
+    let step_lead = up - ready_up
+  end
+end
+
+* one STEP edge for each READY edge, in both conversions of every timer
+let step_errors = 0
+let level = v(ready0) gt half
+let readies = mean(level[1,count-1] * (1 - level[0,count-2])) * (count - 1)
+let level = v(step0) gt half
+let steps = mean(level[1,count-1] * (1 - level[0,count-2])) * (count - 1)
+let step_errors = step_errors + abs(steps - readies)
+let level = v(ready1) gt half
+let readies = mean(level[1,count-1] * (1 - level[0,count-2])) * (count - 1)
+let level = v(step1) gt half
+let steps = mean(level[1,count-1] * (1 - level[0,count-2])) * (count - 1)
+let step_errors = step_errors + abs(steps - readies)
+let level = v(ready2) gt half
+let readies = mean(level[1,count-1] * (1 - level[0,count-2])) * (count - 1)
+let level = v(step2) gt half
+let steps = mean(level[1,count-1] * (1 - level[0,count-2])) * (count - 1)
+let step_errors = step_errors + abs(steps - readies)
+let level = v(ready3) gt half
+let readies = mean(level[1,count-1] * (1 - level[0,count-2])) * (count - 1)
+let level = v(step3) gt half
+let steps = mean(level[1,count-1] * (1 - level[0,count-2])) * (count - 1)
+let step_errors = step_errors + abs(steps - readies)
+
 * supply of the default timer while tracking, and over four whole trials
 let idle = 1
 let trial_start = -1
@@ -166,10 +229,14 @@ let idle_uw = -idle * supply * 1e6
 let trial_pj = -charge * supply / 4 * 1e12
 let conversion_uw = idle_uw + 10 * trial_pj
 let budget_ns = first_d0_ns + 9 * delay_d0_ns + 10 * 13
+let step_width_ns = step_width * 1e9
+let step_lag_ns = step_lag * 1e9
+let step_lead_ns = step_lead * 1e9
 let measures_failed = failed
 print first_d0_ns first_d1_ns first_d2_ns first_d3_ns
 print delay_d0_ns delay_d1_ns delay_d2_ns delay_d3_ns ratio_d1 ratio_d2 ratio_d3 budget_ns
 print ckc_fall_ns rearm_ns ckc_after_done force_pulses
+print step_width_ns step_lag_ns step_lead_ns step_errors
 print idle_uw trial_pj conversion_uw measures_failed
 .endc
 

@@ -1,9 +1,7 @@
 * async timer: timeout with READY held low
 
-* supply and the bias stand-in, the W=1 L=2 reference nfet carrying 2 uA
+* supply; the timer's delays come from its own resistors and capacitors
 vsupply vdd 0 {vdd}
-iref vdd vbn 2u
-xref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 
 * stimulus through kit cells
 * Track until 50 ns, then a conversion whose comparator never answers; RST_N low from 330 to 400 ns.
@@ -17,12 +15,13 @@ xready low_in 0 0 vdd vdd ready sky130_fd_sc_hd__buf_1
 xdone low_in 0 0 vdd vdd done sky130_fd_sc_hd__buf_1
 
 * timer at the default delay
-xtimer track ready done rst_n low low vbn ckc force vdd 0 async_timer
+xtimer track ready done rst_n low low ckc force step vdd 0 async_timer
 
-* latch clock stand-in and the receiver of FORCE, with estimated wire loads
+* latch clock stand-in and the receivers of FORCE and STEP, with estimated wire loads (STEP's is inside the timer)
 xclock1 ckc 0 0 vdd vdd clock1 sky130_fd_sc_hd__inv_4
 xclock2 ckc 0 0 vdd vdd clock2 sky130_fd_sc_hd__inv_4
 xreceiver force 0 0 vdd vdd force_received sky130_fd_sc_hd__buf_1
+xstep_receiver step 0 0 vdd vdd step_received sky130_fd_sc_hd__buf_1
 cw_ckc ckc 0 20f
 cw_force force 0 20f
 cw_ready ready 0 20f
@@ -31,7 +30,7 @@ cw_ready ready 0 20f
 
 .control
 set num_threads=1
-save v(ckc) v(force) v(rst_n)
+save v(ckc) v(force) v(step) v(rst_n)
 tran 0.1n 460n
 let failed = 0
 
@@ -47,6 +46,15 @@ meas tran force_down when v(force)=half fall=1
 meas tran ckc_down when v(ckc)=half fall=1
 meas tran ckc_again when v(ckc)=half rise=2
 if ckc_up < 0 or force_up < 0 or force_down < 0 or ckc_down < 0 or ckc_again < 0
+  let failed = failed + 1
+end
+
+* STEP of the first stalled trial: rises with FORCE, held to the next CKC
+let step_up = -1
+let step_down = -1
+meas tran step_up when v(step)=half rise=1
+meas tran step_down when v(step)=half fall=1 td=step_up
+if step_up < 0 or step_down < 0
   let failed = failed + 1
 end
 
@@ -73,6 +81,10 @@ let level = v(force) gt half
 let force_rises = level[1,count-1] * (1 - level[0,count-2])
 let forces = mean(force_rises * before[1,count-1]) * (count - 1)
 let force_in_reset = mean(force_rises * during[1,count-1]) * (count - 1)
+let level = v(step) gt half
+let step_rises = level[1,count-1] * (1 - level[0,count-2])
+let steps = mean(step_rises * before[1,count-1]) * (count - 1)
+let step_in_reset = mean(step_rises * during[1,count-1]) * (count - 1)
 if trials < 1
   let failed = failed + 1
   let trials = 1
@@ -85,8 +97,12 @@ let ckc_drop_ns = (ckc_down - force_up) * 1e9
 let force_to_ckc_ns = (ckc_again - force_down) * 1e9
 let restart_ns = (restart - released) * 1e9
 let forces_per_trial = forces / trials
+let steps_per_trial = steps / trials
+let step_lag_ns = (step_up - force_up) * 1e9
+let step_width_ns = (step_down - step_up) * 1e9
 let measures_failed = failed
 print timeout_ns force_width_ns ckc_drop_ns force_to_ckc_ns restart_ns
+print step_lag_ns step_width_ns steps_per_trial step_in_reset
 print trials forces forces_per_trial ckc_in_reset force_in_reset measures_failed
 .endc
 
