@@ -9,9 +9,9 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists logic synth convert test-mode reference crossings test signoff clean
+.PHONY: all netlists logic synth convert test-mode reference crossings unit-caps test signoff clean
 
-all: netlists logic synth
+all: netlists logic synth layout
 
 # leaf cells
 netlists: $(NETLISTS)
@@ -52,6 +52,12 @@ build/layout/dac_array.gds: layout/dac_array.tcl
 	@mkdir -p build/layout
 	OUT=build/layout magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_array.tcl > build/layout/magic.log 2>&1
 	@grep -q '^wrote build/layout/dac_array.gds' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+
+# each unit's extracted capacitance to the top plate and its ratio to the mean
+unit-caps: layout
+	signoff extract signoff/dac_array.toml dac_array
+	tclsh layout/unit_caps.tcl > build/layout/unit_caps.txt
+	@tail -n 5 build/layout/unit_caps.txt
 
 # one conversion at typical: make convert VD=0.3
 VD ?= 0.3

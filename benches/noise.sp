@@ -56,5 +56,8 @@ let input_noise_uv = onoise_total / preamp_gain * 1e6
 let comparator_lsb = onoise_total / preamp_gain / 2.34375e-3
 echo "note: the latch noise is left out, so comparator_lsb is an estimate"
 print preamp_gain output_noise_uv input_noise_uv comparator_lsb
+
+* report the simulator's own time
+rusage all
 .endc
 .end

@@ -132,3 +132,71 @@ part is not built yet, it says so.
        subtract its reading, so that every reading lands near 520.
      - not built yet: the MCU procedure and the model, on the pending list;
        the logic already steps any unit coded 7
+   * - 16
+     - The timer's rows were met only from an ideal 2 uA source; with the
+       bias block the settling delay read 44 ns at ss_cold against 10 to
+       30 ns, and the timeout would have scaled with it.
+     - serious
+     - The timer takes no current from the bias block: each delay is a
+       poly-resistor and gate-oxide ramp with a low-Vt trip, which holds
+       20.0 to 22.6 ns and a 27.9 to 30.6 ns timeout over the five corners.
+     - every row of signoff/timer.toml at tt, ss_cold, ff_hot, ss_hot and
+       ff_cold, its benches driven with no stand-in
+   * - 17
+     - READY clocked the SAR logic with a pulse about 1.0 ns wide at
+       ss_cold, near the kit flop's 0.8 ns minimum clock pulse.
+     - serious
+     - The timer gives STEP, set by READY or FORCE and held until the next
+       comparator clock: 10 to 12 ns wide, 22 to 25 ns on a forced trial.
+     - step_width, forced_step_width and step_after_ready rows of
+       signoff/timer.toml; one conversion at ss_cold with the synthesised
+       logic as kit cells (power bench at ss_cold, recorded in the README)
+   * - 18
+     - The DAC block benches left the comparator off the top plate, so
+       dac_attenuation was met there but not in the macro.
+     - serious
+     - Every block bench that drives TOP carries the comparator's input.
+     - dac_step, switch_track and ladder_settle in signoff/sampling.toml
+   * - 19
+     - Codes moved with the simulator's time step.
+     - minor
+     - Every setting changed to cut the cost is checked on the dc bench's
+       sixteen codes against a reference run (gear, reltol 1e-4, 0.2 ns
+       largest step).
+     - make reference, recorded in :doc:`simulation_settings`
+   * - 20
+     - Sign-off cost about 520 CPU-minutes, too long for CI on a 2-core
+       machine.
+     - serious
+     - A two-level tap selector of 96 MOSFETs a side in place of 168, gear
+       integration with xtrtol 2 and chgtol 1e-12, an aggressor with one
+       edge in 400 ns, and a scan clock of 200 MHz.
+     - :doc:`cpu_time`, generated from the ngspice logs of the sign-off run
+   * - 21
+     - The switch-stress figure left out body-source and the cascode's
+       drain-to-body junction.
+     - minor
+     - Both are figures of the switch bench with their kit limits.
+     - switch rows of signoff/sampling.toml
+   * - 22
+     - VINP dipped 32 mV at the sample edge, hidden by reading vd after
+       the 100 ohm.
+     - minor
+     - vd is read at the sources, and the boost capacitor's bottom is
+       released after the gate falls.
+     - codes.tcl (inp and inn at the sources), switch_track rows
+   * - 23
+     - The conversion time was measured from TRACK_P; TRACK_P, TRACK_N and
+       VBP had no wire load; the latch bench stopped at a 0.30 V input
+       common mode.
+     - minor
+     - Time from the CLK pin's falling edge, 15 fF on each of those nets,
+       latch rows at 0.25 V too.
+     - conversion_time row, latch rows of signoff/comparator.toml
+   * - 24
+     - A new user's ``./andante convert abc`` ended in an ngspice error and
+       ``convert 5`` printed 1023.
+     - minor
+     - The entry script refuses a VD that is not a number or lies beyond
+       +-1.2 V, and prints the ideal code and the conversion time.
+     - tests/andante.test

@@ -13,16 +13,20 @@ set text [read $file]
 close $file
 array set device {}
 array set wire {}
+# with parasitics = "rc" a net's pieces are NET__*: count them as the net
+proc net {node} { regsub {__.*$} $node {} }
 foreach line [split [string map {"\n+" " "} $text] "\n"] {
     set words [regexp -all -inline {\S+} $line]
     if {[regexp {^X} $line] && [lindex $words 3] eq "sky130_fd_pr__cap_mim_m3_1"} {
         regexp {l=([0-9.e+-]+)} $line -> l
         regexp {w=([0-9.e+-]+)} $line -> w
-        if {[lindex $words 1] eq "TOP"} {
-            set device([lindex $words 2]) [mim $w $l]
+        if {[net [lindex $words 1]] eq "TOP"} {
+            set device([net [lindex $words 2]]) [mim $w $l]
         }
     } elseif {[regexp {^Cw} $line]} {
         lassign $words name a b farads
+        set a [net $a]
+        set b [net $b]
         if {$a eq "TOP"} { set wire($b) [expr {[info exists wire($b)] ? $wire($b) + $farads : $farads}] }
         if {$b eq "TOP"} { set wire($a) [expr {[info exists wire($a)] ? $wire($a) + $farads : $farads}] }
     }

@@ -15,7 +15,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l6 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 580 0 0 0 {name=l7 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 620 30 0 0 {name=l8 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 620 0 0 0 {name=l9 sig_type=std_logic lab=VSS}
-T {Ron of 120 to 145 ohm over corners, under 300 ohm; the shared drain faces the top plate} 650 40 0 0 0.15 0.15 {}
+T {Ron of 74 to 210 ohm over the five corners, under 300 ohm; the shared drain faces the top plate} 650 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -30 0 0 {name=l10 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 280 0 0 0 {name=l11 sig_type=std_logic lab=GATE}
@@ -28,10 +28,10 @@ C {lab_pin.sym} 280 300 0 0 {name=l15 sig_type=std_logic lab=HOLD_LATE}
 C {lab_pin.sym} 320 330 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 300 0 0 {name=l17 sig_type=std_logic lab=VSS}
 T {grounds the capacitor bottom as fast as M9 and M10 discharge the gate} 350 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 120 0 0 {name=l18 sig_type=std_logic lab=BOOST_TOP}
 C {lab_pin.sym} 0 180 0 0 {name=l19 sig_type=std_logic lab=BOOST_BOTTOM}
-T {about 520 fF, some 20 times the gate load, so the gate reaches VIN + 0.95 VDD and the top stays near VDD at turn-off} 50 190 0 0 0.15 0.15 {}
+T {about 800 fF, some 30 times the gate load, so the gate reaches VIN + 0.95 VDD and the top dips at most 0.32 V under VDD at turn-off} 50 190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M4 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -270 0 0 {name=l20 sig_type=std_logic lab=BOOST_TOP}
 C {lab_pin.sym} -20 -300 0 0 {name=l21 sig_type=std_logic lab=GATE}
@@ -62,24 +62,28 @@ C {lab_pin.sym} -320 300 0 0 {name=l37 sig_type=std_logic lab=TRACK}
 C {lab_pin.sym} -280 330 0 0 {name=l38 sig_type=std_logic lab=BOOST_BOTTOM}
 C {lab_pin.sym} -280 300 0 0 {name=l39 sig_type=std_logic lab=VSS}
 T {starts the turn-on by pulling the M5 gate low} -250 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=M9 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=M9 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 270 0 0 {name=l40 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 580 300 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 330 0 0 {name=l42 sig_type=std_logic lab=CASCODE}
-C {lab_pin.sym} 620 300 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {lvt cascode, so M10 never sees the boosted gate and its own drain-source voltage stays near VDD while it discharges the gate} 650 340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 300 0 0 {name=l43 sig_type=std_logic lab=CASCODE}
+T {lvt cascode, so M10 never sees the boosted gate. Own p-well in deep n-well, tied to its source: the drain junction sees the drain-source voltage, not the boosted gate. W 6 discharges the gate before the boost capacitor droops.} 650 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M10 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 570 0 0 {name=l44 sig_type=std_logic lab=CASCODE}
 C {lab_pin.sym} 580 600 0 0 {name=l45 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 620 630 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 600 0 0 {name=l47 sig_type=std_logic lab=VSS}
 T {gate pull-down, sets the sample edge} 650 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 330 0 0 {name=l48 sig_type=std_logic lab=CASCODE}
 C {lab_pin.sym} 880 300 0 0 {name=l49 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 920 270 0 0 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 300 0 0 {name=l51 sig_type=std_logic lab=VDD}
-T {holds the cascode node at VDD while on, against the kick of the HOLD edge} 950 340 0 0 0.15 0.15 {}
+T {holds the cascode node at VDD while on, against the kick of the HOLD edge; least width, so the gate follows the cascode node up at turn-on and M9's drain junction stays reverse biased} 950 340 0 0 0.15 0.15 {}
+C {capa.sym} 1200 300 0 0 {name=Cwell m=1 value=18f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 270 0 1 {name=l79 sig_type=std_logic lab=CASCODE}
+C {lab_pin.sym} 1200 330 0 1 {name=l80 sig_type=std_logic lab=VSS}
+T {estimated junction of M9's deep n-well, about 56 um2, to the substrate; the well and the deep n-well are both tied to CASCODE, so VDD couples nothing in during the supply ramp. The kit diode ps2dn stalls the transient, so a capacitor stands in.} 1250 290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M12 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 630 0 0 {name=l52 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} -20 600 0 0 {name=l53 sig_type=std_logic lab=TRACK}

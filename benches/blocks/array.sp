@@ -181,5 +181,8 @@ if missing = 0
 else
   echo "error: $&missing measures failed, no figures"
 end
+
+* report the simulator's own time
+rusage all
 .endc
 .end

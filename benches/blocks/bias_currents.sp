@@ -41,5 +41,8 @@ let timer_unit_ua = -unit * 1e6
 let vbp_v = level_p
 let vbn_v = level_n
 print bias_ua timer_unit_ua vbp_v vbn_v
+
+* report the simulator's own time
+rusage all
 .endc
 .end

@@ -19,7 +19,8 @@ vreset_source reset_ideal 0 {vdd}
 xreset_buffer reset_ideal 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
 xclock clk rst_n track_p track_n track_t track_l vdd 0 sample_clock
 
-* load the switches with both arrays at the sampling state, inputs 0.9 V and 0.3 V through 100 ohm
+* load the switches with both arrays at the sampling state of code 512, inputs 0.9 V and
+* 0.3 V through 100 ohm, and the top plates with the comparator
 vinp_source inp_ideal 0 0.9
 rinp inp_ideal inp 100
 vinn_source inn_ideal 0 0.3
@@ -27,8 +28,19 @@ rinn inn_ideal inn 100
 xswitch_p inp topp track_p vdd 0 bootstrap_switch
 xswitch_n inn topn track_n vdd 0 bootstrap_switch
 xarray_p topp vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vrefp vrefn vdd 0 dac_side_p
-xarray_n topn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vrefp vrefn vdd 0 dac_side_n
+xarray_n topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 vrefp vrefn vdd 0 dac_side_n
 .include $ROOT/spice/dac_side.spice
+xbias vbp vbn vdd 0 bias
+cwire_vbp vbp 0 15f
+xckc_driver vdd 0 0 vdd vdd ckc sky130_fd_sc_hd__inv_1
+xcomparator topp topn ckc dec ready vbp vdd 0 comparator
+.include $ROOT/spice/comparator.spice
+xdec_load dec 0 0 vdd vdd dec_l sky130_fd_sc_hd__buf_1
+xready_load ready 0 0 vdd vdd ready_l sky130_fd_sc_hd__buf_1
+
+* clock wires as in the macro
+cwire_track_p track_p 0 15f
+cwire_track_n track_n 0 15f
 
 * load TRACK_T and TRACK_L with kit inverters in place of the timer and logic inputs
 xtimer_load track_t 0 0 vdd vdd timer_load sky130_fd_sc_hd__inv_1
@@ -74,5 +86,8 @@ if missing = 0
   print skew_ps
   print delay_ps
 end
+
+* report the simulator's own time
+rusage all
 .endc
 .end

@@ -49,6 +49,8 @@ save ckc dec ready inp inn vdd
 tran 20p 340n
 
 let half = v(vdd)[0] / 2
+let low_limit = 0.1 * v(vdd)[0]
+let high_limit = 0.9 * v(vdd)[0]
 let expected = vector(8)
 let expected[0] = 1
 let expected[1] = 0
@@ -66,29 +68,30 @@ let dec_minus = -1
 let ready_plus_ns = -1
 let ready_minus_ns = -1
 
-* check each decision after READY and before the next CKC
+* check each decision after READY and before the next CKC, against mid-supply; a failed
+* measure keeps its preset, and a held level off the rails is no decision
 let k = 0
 while k < 8
   let start = 19n + k * 40n
   let stop = start + 11n
   let hold_at = start + 38n
-  let rise_ckc = -1
-  let rise_ready = -1
-  let held = -1
+  let rise_ckc = -1e30
+  let rise_ready = -1e30
+  let held = -1e30
   meas tran rise_ckc when v(ckc)=$&half rise=1 from=$&start to=$&stop
   meas tran rise_ready when v(ready)=$&half rise=1 from=$&start to=$&stop
   meas tran held find v(dec) at=$&hold_at
-  if rise_ckc < 0 or rise_ready < 0 or held < 0
+  if rise_ckc < -1e29 or rise_ready < -1e29 or held < -1e29
     let missing = missing + 1
   else
     let delay = rise_ready - rise_ckc
     if delay > worst
       let worst = delay
     end
-    let at_ready = -1
+    let at_ready = -1e30
     let look = rise_ready + 50p
     meas tran at_ready find v(dec) at=$&look
-    if at_ready < 0
+    if at_ready < -1e29
       let missing = missing + 1
     end
     let decided = 0
@@ -100,6 +103,9 @@ while k < 8
       let kept = 1
     end
     let wrong = abs(decided - expected[k]) + abs(kept - expected[k])
+    if held > low_limit and held < high_limit
+      let wrong = wrong + 1
+    end
     if wrong > 0
       let errors = errors + 1
     end
@@ -119,5 +125,8 @@ let comparator_ready_ns = worst * 1e9
 let comparator_errors = errors + missing
 print dec_plus ready_plus_ns dec_minus ready_minus_ns
 print comparator_ready_ns comparator_errors
+
+* report the simulator's own time
+rusage all
 .endc
 .end

@@ -12,7 +12,7 @@ rrefn vrefn_ideal vrefn_package 10
 lrefn vrefn_package vrefn 2n
 xdecap vrefp vrefn 0 reference_decap
 
-* sample both top plates at 0.6 V, opening the switches at 100 ns
+* sample both top plates at 0.6 V, opening the switches at 100 ns, clock wires as in the macro
 vinp_source vinp_ideal 0 0.6
 rinp vinp_ideal vinp 100
 vinn_source vinn_ideal 0 0.6
@@ -20,6 +20,8 @@ rinn vinn_ideal vinn 100
 vtrack_source track_ideal 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 xtrackp_buffer track_ideal 0 0 vdd vdd trackp sky130_fd_sc_hd__buf_2
 xtrackn_buffer track_ideal 0 0 vdd vdd trackn sky130_fd_sc_hd__buf_2
+cwire_trackp trackp 0 15f
+cwire_trackn trackn 0 15f
 xswitch_p vinp topp trackp vdd 0 bootstrap_switch
 xswitch_n vinn topn trackn vdd 0 bootstrap_switch
 
@@ -111,6 +113,7 @@ xarray_n topn w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 
 
 * load the top plates with the comparator, latch in reset, preamp tail from the bias block
 xbias vbp vbn vdd 0 bias
+cwire_vbp vbp 0 15f
 xckc_driver vdd 0 0 vdd vdd ckc sky130_fd_sc_hd__inv_1
 xcomparator topp topn ckc dec ready vbp vdd 0 comparator
 .include $ROOT/spice/comparator.spice
@@ -169,5 +172,8 @@ if missing = 0
 else
   quit 1
 end
+
+* report the simulator's own time
+rusage all
 .endc
 .end

@@ -37,5 +37,8 @@ noise v(l8) vrefp_source lin 1 1k 1k
 setplot noise1
 let mid_noise_nv = 1e9*onoise_spectrum
 print mid_noise_nv
+
+* report the simulator's own time
+rusage all
 .endc
 .end

@@ -37,6 +37,8 @@ save ckc dec ready vdd
 tran 20p 220n
 
 let half = v(vdd)[0] / 2
+let low_limit = 0.1 * v(vdd)[0]
+let high_limit = 0.9 * v(vdd)[0]
 let expected = vector(4)
 let expected[0] = 1
 let expected[1] = 0
@@ -48,23 +50,24 @@ let worst = 0
 let release = 0
 let lead = 1
 
-* check each cycle's timing and its decision after READY and through reset
+* check each cycle's timing and its decision after READY and through reset, against
+* mid-supply; a failed measure keeps its preset, and a held level off the rails is no decision
 let k = 0
 while k < 4
   let start = 19n + k * 50n
   let stop = start + 15n
   let hold_at = start + 49n
-  let rise_ckc = -1
-  let rise_ready = -1
-  let fall_ckc = -1
-  let fall_ready = -1
-  let held = -1
+  let rise_ckc = -1e30
+  let rise_ready = -1e30
+  let fall_ckc = -1e30
+  let fall_ready = -1e30
+  let held = -1e30
   meas tran rise_ckc when v(ckc)=$&half rise=1 from=$&start to=$&stop
   meas tran rise_ready when v(ready)=$&half rise=1 from=$&start to=$&stop
   meas tran fall_ckc when v(ckc)=$&half fall=1 from=$&start to=$&stop+5n
   meas tran fall_ready when v(ready)=$&half fall=1 from=$&start to=$&stop+5n
   meas tran held find v(dec) at=$&hold_at
-  if rise_ckc < 0 or rise_ready < 0 or fall_ckc < 0 or fall_ready < 0 or held < 0
+  if rise_ckc < -1e29 or rise_ready < -1e29 or fall_ckc < -1e29 or fall_ready < -1e29 or held < -1e29
     let missing = missing + 1
   else
     let delay = rise_ready - rise_ckc
@@ -75,10 +78,10 @@ while k < 4
     if gap > release
       let release = gap
     end
-    let at_ready = -1
+    let at_ready = -1e30
     let look = rise_ready + 50p
     meas tran at_ready find v(dec) at=$&look
-    if at_ready < 0
+    if at_ready < -1e29
       let missing = missing + 1
     end
     let decided = 0
@@ -90,6 +93,9 @@ while k < 4
       let kept = 1
     end
     let wrong = abs(decided - expected[k]) + abs(kept - expected[k])
+    if held > low_limit and held < high_limit
+      let wrong = wrong + 1
+    end
     if wrong > 0
       let errors = errors + 1
     end
@@ -98,20 +104,20 @@ while k < 4
 end
 
 * check that DEC moves before READY rises where the decision changes
-let change = -1
+let change = -1e30
 meas tran change when v(dec)=$&half fall=1 from=69n to=85n
-let rise_ready = -1
+let rise_ready = -1e30
 meas tran rise_ready when v(ready)=$&half rise=1 from=69n to=85n
-if change < 0 or rise_ready < 0
+if change < -1e29 or rise_ready < -1e29
   let missing = missing + 1
 else
   let lead = rise_ready - change
 end
-let change = -1
+let change = -1e30
 meas tran change when v(dec)=$&half rise=1 from=169n to=185n
-let rise_ready = -1
+let rise_ready = -1e30
 meas tran rise_ready when v(ready)=$&half rise=1 from=169n to=185n
-if change < 0 or rise_ready < 0
+if change < -1e29 or rise_ready < -1e29
   let missing = missing + 1
 else
   if rise_ready - change < lead
@@ -124,5 +130,8 @@ let latch_release_ns = release * 1e9
 let latch_dec_lead_ps = lead * 1e12
 let latch_errors = errors + missing
 print latch_ready_ns latch_release_ns latch_dec_lead_ps latch_errors
+
+* report the simulator's own time
+rusage all
 .endc
 .end

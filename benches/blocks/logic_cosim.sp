@@ -279,6 +279,9 @@ let order_errors = (seen_unit_p0 gt half) + (seen_unit_n62 gt half) + (seen_tap_
 let order_errors = order_errors + (seen_tap_n0 lt half) + (seen_tap_n1 gt half) + (seen_tap_n2 lt half) + (seen_tap_n3 gt half)
 let measures_failed = failed
 print wrong_codes missing_done order_errors measures_failed
+
+* report the simulator's own time
+rusage all
 .endc
 
 .end

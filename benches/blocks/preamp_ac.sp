@@ -63,5 +63,8 @@ end
 let preamp_gain = low_gain
 let preamp_tau_ns = 1e9 / (2 * pi * f3db)
 print preamp_gain preamp_tau_ns
+
+* report the simulator's own time
+rusage all
 .endc
 .end

@@ -1,4 +1,4 @@
-Bootstrap switch held off by reset while the supplies ramp
+Bootstrap switches held off by reset while the supplies ramp, comparator on the top plates
 
 * ramp the supplies from zero over 1 us, through the package
 vdd_source vdd_ideal 0 pwl(0 0 1u {vdd})
@@ -19,15 +19,30 @@ vreset_source reset_ideal 0 pwl(0 0 2u 0 2.0002u {vdd})
 xreset_buffer reset_ideal 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
 xclock clk rst_n track_p track_n track_t track_l vdd 0 sample_clock
 
-* load the P switch with its array at the sampling state, input at 0.9 V through 100 ohm
+* load both switches with their arrays at the sampling state of code 512, inputs at
+* 0.9 and 0.3 V through 100 ohm, clock wires as in the macro
 vin_source vin_ideal 0 0.9
 rin vin_ideal vin 100
+vinn_source vinn_ideal 0 0.3
+rinn vinn_ideal vinn 100
+cwire_track_p track_p 0 15f
+cwire_track_n track_n 0 15f
 xswitch vin top track_p vdd 0 bootstrap_switch
+xswitch_n vinn topn track_n vdd 0 bootstrap_switch
 xarray top vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vrefp vrefn vdd 0 dac_side_p
+xarray_n topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 vrefp vrefn vdd 0 dac_side_n
 .include $ROOT/spice/dac_side.spice
 
+* load the top plates with the comparator, latch in reset, preamp tail from the bias block
+xbias vbp vbn vdd 0 bias
+cwire_vbp vbp 0 15f
+xckc_driver vdd 0 0 vdd vdd ckc sky130_fd_sc_hd__inv_1
+xcomparator top topn ckc dec ready vbp vdd 0 comparator
+.include $ROOT/spice/comparator.spice
+xdec_load dec 0 0 vdd vdd dec_l sky130_fd_sc_hd__buf_1
+xready_load ready 0 0 vdd vdd ready_l sky130_fd_sc_hd__buf_1
+
 * load the other outputs with kit inverters
-xswitch_n_load track_n 0 0 vdd vdd switch_n_load sky130_fd_sc_hd__inv_1
 xtimer_load track_t 0 0 vdd vdd timer_load sky130_fd_sc_hd__inv_1
 xlogic_load track_l 0 0 vdd vdd logic_load sky130_fd_sc_hd__inv_1
 
@@ -71,5 +86,8 @@ if missing = 0
   print boost_charge_ratio
   print first_track_error_lsb
 end
+
+* report the simulator's own time
+rusage all
 .endc
 .end

@@ -238,6 +238,9 @@ print delay_d0_ns delay_d1_ns delay_d2_ns delay_d3_ns ratio_d1 ratio_d2 ratio_d3
 print ckc_fall_ns rearm_ns ckc_after_done force_pulses
 print step_width_ns step_lag_ns step_lead_ns step_errors
 print idle_uw trial_pj conversion_uw measures_failed
+
+* report the simulator's own time
+rusage all
 .endc
 
 .end

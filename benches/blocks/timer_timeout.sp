@@ -104,6 +104,9 @@ let measures_failed = failed
 print timeout_ns force_width_ns ckc_drop_ns force_to_ckc_ns restart_ns
 print step_lag_ns step_width_ns steps_per_trial step_in_reset
 print trials forces forces_per_trial ckc_in_reset force_in_reset measures_failed
+
+* report the simulator's own time
+rusage all
 .endc
 
 .end

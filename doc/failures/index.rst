@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note below is a failure met while building the first cut, with its cause and fix. The figures in them come from block benches and macro benches on the schematic, run while designing at the corner that the note names.
+Each note below is a failure met while building the macro, with its cause and fix. The figures in them come from block benches and macro benches on the schematic, run while designing at the corner that the note names.
 
 .. toctree::
    :maxdepth: 1
@@ -37,3 +37,23 @@ Each note below is a failure met while building the first cut, with its cause an
    29-klu-noise
    30-power-arithmetic
    31-goal-on-a-bench-figure
+   32-mim-ramp-corner
+   33-regular-vt-trip
+   34-units-recharged-through-gates
+   35-step-clock-width
+   40-comparator-on-top-plate
+   41-cascode-junction
+   42-cascode-well-forward
+   43-deep-well-diode-stall
+   44-well-lifts-gate-at-ramp
+   45-boost-bottom-delay
+   46-probe-clock-skew
+   48-switch-pin-order
+   49-ladder-resized-under-layout
+   50-bus-beside-dummy-caps
+   51-via-landing-pads
+   52-gate-contact-near-tap
+   53-top-plate-parasitic
+   54-labels-off-their-metal
+   56-tap-selector-cost
+   57-receiver-timing-large-step

@@ -1,0 +1,63 @@
+Simulator settings
+==================
+
+Every macro bench runs with the settings of signoff/macro.toml: gear integration, xtrtol 2,
+chgtol 1e-12 and a 1 ns largest step, with KLU. They were chosen on one conversion of the
+single bench at tt (0.3 V, ideal code 640), each setting run once in its own ngspice process
+on the same netlist, and then checked on the dc bench against the reference run of
+``make reference`` (gear, reltol 1e-4, a 0.2 ns largest step, the trtol of 1 that the
+co-simulated logic forces). CPU times below were taken while other runs shared the cores,
+so the iteration counts compare the settings better than the seconds do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Code
+     - Sample edge to DONE
+     - Transient iterations
+   * - trapezoidal, trtol 1 (the first cut's)
+     - 641
+     - 272.7 ns
+     - 26,979
+   * - gear
+     - 641
+     - not recorded
+     - 25,990
+   * - gear, 5 ns largest step
+     - 641
+     - 261.5 ns
+     - 22,753
+   * - trapezoidal, xtrtol 2
+     - 641
+     - 270.0 ns
+     - 20,936
+   * - trapezoidal, xtrtol 3
+     - 642
+     - not recorded
+     - 19,595
+   * - gear, xtrtol 2
+     - 641
+     - 269.1 ns
+     - 20,376
+   * - gear, xtrtol 2, 5 ns largest step
+     - 649
+     - 351.8 ns
+     - not recorded
+   * - gear, chgtol 1e-13
+     - 641
+     - 272.6 ns
+     - 21,536
+   * - gear, xtrtol 2, chgtol 1e-13
+     - 641
+     - 269.6 ns
+     - 16,839
+   * - gear, xtrtol 2, chgtol 1e-12 (adopted)
+     - 641
+     - 270.8 ns
+     - 11,331
+
+A largest step of 5 ns shortened the conversion by 4% on its own and, with xtrtol 2, sent
+three decisions to the timeout, so the largest step stays at 1 ns. xtrtol 3 moved the code.
+
+REFERENCE_RESULT
