@@ -80,12 +80,13 @@ reference: all
 # every block bench and the macro's single bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high
 crossings: all
-	@for config in sampling comparator timer; do \
+	@status=0; for config in sampling comparator timer; do \
 	  benches=$$(awk '/^\[\[bench\]\]/ { getline; gsub(/"/, "", $$3); print $$3 }' signoff/$$config.toml); \
 	  signoff sim signoff/$$config.toml $$benches -j 4 \
-	    -D corners=crossings/corners --corner $(CROSSINGS) --out build/crossings/$$config; \
-	done
-	signoff sim signoff/crossings/macro.toml single -j 4 --at vd=0.3,-0.7,1.18 --out build/crossings/macro
+	    -D corners=crossings/corners --corner $(CROSSINGS) --out build/crossings/$$config || status=1; \
+	done; \
+	signoff sim signoff/crossings/macro.toml single -j 4 --at vd=0.3,-0.7,1.18 --out build/crossings/macro || status=1; \
+	exit $$status
 
 # the project's own tests
 test: all

@@ -1,0 +1,76 @@
+Runs at the crossings of the ranges
+===================================
+
+``make crossings`` runs every bench of signoff/sampling.toml, signoff/comparator.toml and
+signoff/timer.toml at four crossings of the specification's ranges that the sign-off corners
+leave out, and the macro's single bench at six. The corners are in
+signoff/crossings/corners.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold_hv
+     - ss
+     - 1.98 V
+     - -40 C
+     - high
+   * - ff_hot_lv
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+   * - ss_rc_low
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ff_rc_high
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+
+ss_hot and ff_cold are also corners of the block configurations, so CI runs every block row
+there. The figures below were read from the log of one ``make crossings`` run on the tree
+of 2026-12-23, on the schematic.
+
+Blocks
+------
+
+Every row of the three block configurations was met at the four crossings, with these
+exceptions:
+
+- timeout: 21.9 ns at ss_rc_low, against 25 to 40 ns. The timeout is a poly-resistor and
+  gate-oxide ramp, so low resistors and thin oxide shorten it. A decision needs at most
+  1.8 ns there (comparator_ready), so a forced trial still comes long after every
+  decision of more than a fraction of an LSB, but the row is missed and stands on the
+  pending list.
+- switch_stress_transient, a stretch row that is also missed at the sign-off corners:
+  1.048 VDD at ff_rc_high for the short overshoots at the switch's edges.
+- timer_power and timeout_typical hold at tt only; at ff_rc_high they read 29.3 uW and
+  39.5 ns, which no row bounds there.
+
+The tightest met figures were the settling delay (29.7 ns at ff_rc_high, against 30), the
+first delay and the re-arm after DONE (29.8 ns), DELAY 1's ratio (0.586 at ss_rc_low,
+against 0.6), the preamplifier's gain (6.05 at ss_rc_low, against 6) and the ladder's mid-tap
+resistance (14.2 kohm at ff_rc_high, against 15).
+
+Macro
+-----
+
+MACRO_CROSSINGS
