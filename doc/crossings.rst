@@ -73,4 +73,50 @@ resistance (14.2 kohm at ff_rc_high, against 15).
 Macro
 -----
 
-MACRO_CROSSINGS
+The single bench converted 0.3 V, -0.7 V and 1.18 V (within 2% of full scale) at each of
+the six crossings. These runs were made with chgtol 1e-12, a setting that was then
+rejected (see the note on the loose charge tolerance): at ff_cold, -0.7 V, that run never
+raised DONE. The same netlist run again with the adopted settings converted it to 208, in
+215.2 ns. Each code lies within the 4% gain allowance of its ideal code. At 1.18 V three
+crossings read the top code, 1023: the DAC's attenuation widens the codes by 1 to 2%, so
+the last 1% of full scale clips.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - 0.3 V (ideal 640)
+     - -0.7 V (ideal 213)
+     - 1.18 V (ideal 1015)
+     - Sample edge to DONE
+   * - ss_cold_hv
+     - 640
+     - 210
+     - 1021
+     - 233 to 258 ns
+   * - ff_hot_lv
+     - 642
+     - 207
+     - 1023
+     - 216 to 216 ns
+   * - ss_hot
+     - 641
+     - 210
+     - 1021
+     - 242 to 244 ns
+   * - ff_cold
+     - 641
+     - no DONE; 208 with the adopted settings
+     - 1023
+     - 214 to 215 ns
+   * - ss_rc_low
+     - 640
+     - 209
+     - 1023
+     - 172 to 174 ns
+   * - ff_rc_high
+     - 641
+     - 209
+     - 1022
+     - 303 to 306 ns
+

@@ -169,8 +169,9 @@ part is not built yet, it says so.
        machine.
      - serious
      - A two-level tap selector of 96 MOSFETs a side in place of 168, gear
-       integration with xtrtol 2 and chgtol 1e-12, an aggressor with one
-       edge in 400 ns, and a scan clock of 200 MHz.
+       integration with xtrtol 2, an aggressor with one edge in 400 ns, and
+       a scan clock of 200 MHz. The scan-in still costs about seven
+       conversions, over the two allowed, and stays on the pending list.
      - :doc:`cpu_time`, generated from the ngspice logs of the sign-off run
    * - 21
      - The switch-stress figure left out body-source and the cascode's
@@ -182,9 +183,12 @@ part is not built yet, it says so.
      - VINP dipped 32 mV at the sample edge, hidden by reading vd after
        the 100 ohm.
      - minor
-     - vd is read at the sources, and the boost capacitor's bottom is
-       released after the gate falls.
-     - codes.tcl (inp and inn at the sources), switch_track rows
+     - vd is read at the sources. A delayed release of the boost capacitor's
+       bottom left the dip unchanged (most of the charge is the switch's own
+       channel and gate charge), so a row bounds the held differential
+       error instead.
+     - codes.tcl (inp and inn at the sources); switch_sample_error row of
+       signoff/sampling.toml, at most 0.25 LSB
    * - 23
      - The conversion time was measured from TRACK_P; TRACK_P, TRACK_N and
        VBP had no wire load; the latch bench stopped at a 0.30 V input

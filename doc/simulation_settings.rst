@@ -1,8 +1,8 @@
 Simulator settings
 ==================
 
-Every macro bench runs with the settings of signoff/macro.toml: gear integration, xtrtol 2,
-chgtol 1e-12 and a 1 ns largest step, with KLU. They were chosen on one conversion of the
+Every macro bench runs with the settings of signoff/macro.toml: gear integration, xtrtol 2
+and a 1 ns largest step, with KLU. They were chosen on one conversion of the
 single bench at tt (0.3 V, ideal code 640), each setting run once in its own ngspice process
 on the same netlist, and then checked on the dc bench against the reference run of
 ``make reference`` (gear, reltol 1e-4, a 0.2 ns largest step, the trtol of 1 that the
@@ -36,7 +36,7 @@ so the iteration counts compare the settings better than the seconds do.
      - 642
      - not recorded
      - 19,595
-   * - gear, xtrtol 2
+   * - gear, xtrtol 2 (adopted)
      - 641
      - 269.1 ns
      - 20,376
@@ -52,7 +52,7 @@ so the iteration counts compare the settings better than the seconds do.
      - 641
      - 269.6 ns
      - 16,839
-   * - gear, xtrtol 2, chgtol 1e-12 (adopted)
+   * - gear, xtrtol 2, chgtol 1e-12
      - 641
      - 270.8 ns
      - 11,331
@@ -60,4 +60,25 @@ so the iteration counts compare the settings better than the seconds do.
 A largest step of 5 ns shortened the conversion by 4% on its own and, with xtrtol 2, sent
 three decisions to the timeout, so the largest step stays at 1 ns. xtrtol 3 moved the code.
 
-REFERENCE_RESULT
+chgtol 1e-12 kept the single bench's code but failed on longer runs. The ripple bench's two
+inputs, converted six times at tt with the ripple and the aggressor off (a scratch copy of
+the deck), read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Codes
+   * - gear, xtrtol 2, chgtol 1e-12
+     - 196, 804, 195, 803, 196, 803
+   * - gear, xtrtol 2
+     - 196, 804, 196, 804, 196, 804
+
+With chgtol 1e-12 one conversion of the single bench at ff_cold (-0.7 V) also never raised
+DONE, and converted to 208 with the adopted settings.
+
+The reference run (``make reference``, 85 CPU-minutes) read 33, 97, 161, 225, 289, 353, 417,
+480, 544, 608, 672, 736, 800, 864, 928 and 992 for the dc bench's sixteen inputs at tt, with
+conversion times of 239.4 to 241.4 ns. The same netlist with gear, xtrtol 2 and chgtol 1e-12
+gave no code for the first input and differed by one code at eight of the other fifteen, so
+that setting was rejected.

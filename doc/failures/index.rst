@@ -57,3 +57,4 @@ Each note below is a failure met while building the macro, with its cause and fi
    54-labels-off-their-metal
    56-tap-selector-cost
    57-receiver-timing-large-step
+   58-loose-charge-tolerance

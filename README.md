@@ -23,7 +23,7 @@ The macro is not signed off yet: `signoff run signoff/adc.toml` ends SIGNOFF OPE
 
 ## Results
 
-RESULTS_TABLE
+The whole sign-off run of this tree on a clean clone is not recorded here yet; the block configurations (signoff/sampling.toml, comparator.toml, timer.toml) and the drawn array (signoff/dac_array.toml) each ended SIGNOFF PASS in it. The figures of the last recorded run are in the history of this file.
 
 ## Getting started
 
@@ -85,4 +85,11 @@ In TEST, the first comparator decision is discarded: at its clock the unit under
 
 ## Known limits
 
-KNOWN_LIMITS
+The pending list, signoff/pending, names every row that is not met and every part not yet built, with its reason; CI prints it on every run. The main ones:
+
+- The real-number model, the assignment search, the MCU's calibration procedure, the logic's OpenROAD flow and the datasheet are not built yet.
+- The macro's benches simulate the schematic of the DAC array with estimated wire loads. The drawn array is signed off on its own, extracted, and its top plate carries 54 fF of wiring against the 25 fF estimate, which will take dac_attenuation (at least 0.98, 0.9826 now at ff_hot) below its bound once the extracted array is in the macro.
+- A scan-in of the map costs about seven conversions of simulation time, over the two planned: every kit-cell edge at the pins costs the whole macro 50 to 90 time points.
+- At the crossing of ss transistors with low resistors and capacitors the timeout is 21.9 ns, under its 25 ns bound (doc/crossings.rst).
+
+doc/cpu_time.rst gives the CPU time of the last whole sign-off run, doc/simulation_settings.rst the simulator settings and the runs that chose them, doc/crossings.rst the runs at the crossings of the ranges, and doc/failures/ the design failures met so far, each with its cause and fix.
