@@ -81,4 +81,7 @@ The reference run (``make reference``, 85 CPU-minutes) read 33, 97, 161, 225, 28
 480, 544, 608, 672, 736, 800, 864, 928 and 992 for the dc bench's sixteen inputs at tt, with
 conversion times of 239.4 to 241.4 ns. The same netlist with gear, xtrtol 2 and chgtol 1e-12
 gave no code for the first input and differed by one code at eight of the other fifteen, so
-that setting was rejected.
+that setting was rejected. The adopted settings (gear, xtrtol 2, 1 ns largest step) on the same
+netlist gave the same sixteen codes, with conversion times within 0.1 ns of the reference's,
+in 37.5 CPU-minutes. Both runs shared the cores with other runs. The dc bench's own
+``make reference`` target runs the pair again on the present tree.
