@@ -23,7 +23,27 @@ The macro is not signed off yet: `signoff run signoff/adc.toml` ends SIGNOFF OPE
 
 ## Results
 
-The whole sign-off run of this tree on a clean clone is not recorded here yet; the block configurations (signoff/sampling.toml, comparator.toml, timer.toml) and the drawn array (signoff/dac_array.toml) each ended SIGNOFF PASS in it. The figures of the last recorded run are in the history of this file.
+The figures below come from the schematic: every analog block as transistors with estimated wire loads, and the logic co-simulated from its RTL. They were read from the run of .ci/run on a clean clone of commit 5322529 (empty HOME, CI=true) that started at 22:48 on 2026-12-23. In that run the block configurations and the drawn array each ended SIGNOFF PASS; the macro's configuration had finished the benches below and was still running its ripple, power, noise and aggressor benches and two of the three mismatch samples when this table was written, so those rows give the earlier runs named beside them.
+
+| Row of the specification | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| function: DC codes in both ranges after a scrambled map, error beyond the 4% gain allowance | at most 2 LSB | 0 LSB | every corner | schematic, clean run |
+| function_typical: a 125 kHz sine sampled at 1 MS/s | at most 2 LSB | 0 LSB | tt | schematic, clean run |
+| startup: first two conversions after the supplies ramp from zero | at most 2 LSB | 0 LSB | every corner | schematic, clean run |
+| conversion_time: sample edge (CLK pin) to DONE, worst of 16 | at most 700 ns | 244.9 ns | tt, mismatch sample 1 | schematic, clean run |
+| dc_linearity: 16 DC inputs, distance from the end-point line | at most 2 LSB | 0.67 LSB | ss_cold | schematic, clean run |
+| dc_linearity_mismatch: the same with kit mismatch | at most 2 LSB | 0.67 LSB | tt, sample 1 of 3 | schematic, clean run; samples 2 and 3 not finished |
+| gain_error | at most 4% | 1.69% | ff_hot | schematic, clean run |
+| supply_ripple: 30 mVpp at 5 MHz and the aggressor, distance from quiet codes | at most 1 LSB | not finished in the clean run | every corner, both ranges | schematic |
+| comparator_noise: estimate from .noise on the preamp, latch noise left out | at most 0.45 LSB rms (stretch 0.3) | 0.202 LSB rms at tt, 0.246 at ff_hot | block configuration, five corners | schematic, signoff/comparator.toml |
+| power at 1.8 V and 1 MS/s, reference and ladders included, logic as kit cells | at most 600 uW | 102.9 uW at ss_cold; tt not finished | ss_cold | schematic, a run of the power bench with chgtol 1e-12 |
+| power_codes (the project's own row): the power bench's conversion with the synthesised logic as kit cells | at most 2 LSB | 0 LSB (702 for ideal 700, 177.9 ns) | ss_cold | the same run |
+| logic_bench and logic_reset: Icarus testbench around a behavioural array, reset test | 0 failures, 0 unknown outputs | see the clean run's log | no corner | RTL |
+| array_settling (signoff/dac_array.toml) | at most 0.25 LSB | 0.052 LSB | ss_cold | extracted layout, SIGNOFF PASS |
+| inl_reassigned, sndr_range0, sndr_range1, model_agreement | see the specification | not built yet | | model |
+| flow_routing, flow_setup_slack, flow_hold_slack | see the specification | not built yet | | flow |
+
+The block budgets (switch, clock, DAC and ladder settling, preamp, latch, bias, timer, unit mismatch) have their own rows in signoff/sampling.toml, signoff/comparator.toml and signoff/timer.toml, met at tt, ss_cold, ff_hot, ss_hot and ff_cold; doc/crossings.rst gives the runs at four more crossings. The unit capacitance sigma from kit mismatch is 0.095% and 0.081% for two seeds (128 units, dac_unit_sigma). The drawn array's units have a mean capacitance to the top plate of 56.43 fF, and the largest systematic spread, edge against centre, is -0.012% (``make unit-caps``, extracted layout).
 
 ## Getting started
 
