@@ -38,7 +38,7 @@ The figures below come from the schematic: every analog block as transistors wit
 | comparator_noise: estimate from .noise on the preamp, latch noise left out | at most 0.45 LSB rms (stretch 0.3) | 0.202 LSB rms at tt, 0.246 at ff_hot | block configuration, five corners | schematic, signoff/comparator.toml |
 | power at 1.8 V and 1 MS/s, reference and ladders included, logic as kit cells | at most 600 uW | 102.9 uW at ss_cold; tt not finished | ss_cold | schematic, a run of the power bench with chgtol 1e-12 |
 | power_codes (the project's own row): the power bench's conversion with the synthesised logic as kit cells | at most 2 LSB | 0 LSB (702 for ideal 700, 177.9 ns) | ss_cold | the same run |
-| logic_bench and logic_reset: Icarus testbench around a behavioural array, reset test | 0 failures, 0 unknown outputs | see the clean run's log | no corner | RTL |
+| logic_bench and logic_reset: Icarus testbench around a behavioural array, reset test | 0 failures, 0 unknown outputs | not finished in the clean run | no corner | RTL |
 | array_settling (signoff/dac_array.toml) | at most 0.25 LSB | 0.052 LSB | ss_cold | extracted layout, SIGNOFF PASS |
 | inl_reassigned, sndr_range0, sndr_range1, model_agreement | see the specification | not built yet | | model |
 | flow_routing, flow_setup_slack, flow_hold_slack | see the specification | not built yet | | flow |
