@@ -23,7 +23,7 @@ The macro is not signed off yet: `signoff run signoff/adc.toml` ends SIGNOFF OPE
 
 ## Results
 
-The figures below come from the schematic: every analog block as transistors with estimated wire loads, and the logic co-simulated from its RTL. They were read from the run of .ci/run on a clean clone of commit 5322529 (empty HOME, CI=true) that started at 22:48 on 2026-12-23. In that run the block configurations and the drawn array each ended SIGNOFF PASS; the macro's configuration had finished the benches below and was still running its ripple, power, noise and aggressor benches and the third mismatch sample when this table was written, so those rows give the earlier runs named beside them.
+The figures below come from the schematic: every analog block as transistors with estimated wire loads, and the logic co-simulated from its RTL. They were read from the run of .ci/run on a clean clone of commit 5322529 (empty HOME, CI=true) that started at 22:48 on 2026-12-23. In that run the block configurations and the drawn array each ended SIGNOFF PASS; the macro's configuration had finished the benches below and was still running its power, noise and aggressor benches when this table was written, so those rows give the earlier runs named beside them.
 
 | Row of the specification | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -32,9 +32,9 @@ The figures below come from the schematic: every analog block as transistors wit
 | startup: first two conversions after the supplies ramp from zero | at most 2 LSB | 0 LSB | every corner | schematic, clean run |
 | conversion_time: sample edge (CLK pin) to DONE, worst of 16 | at most 700 ns | 244.9 ns | tt, mismatch sample 1 | schematic, clean run |
 | dc_linearity: 16 DC inputs, distance from the end-point line | at most 2 LSB | 0.67 LSB | ss_cold | schematic, clean run |
-| dc_linearity_mismatch: the same with kit mismatch | at most 2 LSB | 0.80 LSB | tt, worst of samples 1 and 2 | schematic, clean run; sample 3 not finished |
+| dc_linearity_mismatch: the same with kit mismatch | at most 2 LSB | 0.80 LSB | tt, worst of 3 samples | schematic, clean run |
 | gain_error | at most 4% | 1.69% | ff_hot | schematic, clean run |
-| supply_ripple: 30 mVpp at 5 MHz and the aggressor, distance from quiet codes | at most 1 LSB | not finished in the clean run | every corner, both ranges | schematic |
+| supply_ripple: 30 mVpp at 5 MHz and the aggressor, distance from quiet codes | at most 1 LSB | 0 LSB | every corner, both ranges | schematic, clean run |
 | comparator_noise: estimate from .noise on the preamp, latch noise left out | at most 0.45 LSB rms (stretch 0.3) | 0.202 LSB rms at tt, 0.246 at ff_hot | block configuration, five corners | schematic, signoff/comparator.toml |
 | power at 1.8 V and 1 MS/s, reference and ladders included, logic as kit cells | at most 600 uW | 102.9 uW at ss_cold; tt not finished | ss_cold | schematic, a run of the power bench with chgtol 1e-12 |
 | power_codes (the project's own row): the power bench's conversion with the synthesised logic as kit cells | at most 2 LSB | 0 LSB (702 for ideal 700, 177.9 ns) | ss_cold | the same run |
