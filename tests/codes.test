@@ -147,6 +147,8 @@ test report-3 {the code of the last conversion} -body {
     write_table $table [list [list 0.0 512 250] [list 0.3 640 260]]
     codes::report code $table 1.8 2
 } -output {*code = 640
+ideal = 640
+conversion_ns = 260.0
 } -match glob
 
 test report-4 {an unknown mode fails} -body {

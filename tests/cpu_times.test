@@ -58,4 +58,5 @@ test total-4 {a garbled time fails} -body {
     exec tclsh $script $base $report
 } -returnCodes error -match glob -result {*rusage report*}
 
+file delete -force $base $report
 cleanupTests
