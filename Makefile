@@ -65,9 +65,10 @@ OFFSET ?= 0
 convert: all
 	signoff sim signoff/adc.toml single --corner tt --at vd=$(VD)
 
-# TEST conversions of P unit 0 and N unit 0 at typical: make test-mode OFFSET=-0.00234
+# TEST conversions of P unit 0 and N unit 0 at typical, each after its own scan, side by side
+# on two cores: make test-mode OFFSET=-0.00234
 test-mode: all
-	signoff sim signoff/adc.toml test_mode --corner tt --at vd=$(OFFSET)
+	signoff sim signoff/adc.toml test_mode_p test_mode_n -j 2 --corner tt --at vd=$(OFFSET)
 
 # the dc bench at tt with the sign-off settings and with the reference settings, codes side by side
 reference: all
@@ -92,22 +93,24 @@ crossings: all
 test: all
 	tclsh tests/run.tcl
 
-# every sign-off configuration, whole; the block configurations run beside the macro's on two cores each
+# every sign-off configuration, whole. The macro's runs take all cores but two, and the block
+# configurations run one after another on the other two, so that no more runs than cores share
+# the machine: runs that outnumber the cores inflate each other's CPU time.
+CORES ?= $(shell nproc)
+MACRO_CORES = $(shell c=$$(( $(CORES) - 2 )); [ $$c -ge 1 ] && echo $$c || echo 1)
+BLOCKS = $(filter-out adc adc.limits dac_array.limits corners macro,$(basename $(notdir $(wildcard signoff/*.toml))))
 signoff: all
 	@mkdir -p build
-	@status=0; pids=""; \
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|signoff/corners.toml|signoff/macro.toml) continue;; esac; \
-	  name=$$(basename $$config .toml); jobs=""; \
-	  [ $$name = adc ] || jobs="-j 2"; \
-	  signoff run $$config $$jobs > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	@status=0; \
+	signoff run signoff/adc.toml -j $(MACRO_CORES) > build/signoff-adc.log 2>&1 & adc=$$!; \
+	for name in $(BLOCKS); do \
+	  signoff run signoff/$$name.toml -j 2 > build/signoff-$$name.log 2>&1 || status=1; \
 	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for log in build/signoff-*.log; do \
-	  [ $$log = build/signoff-adc.log ] || { echo "== $$log"; cat $$log; }; \
+	wait $$adc || status=1; \
+	for name in $(BLOCKS) adc; do \
+	  echo "== build/signoff-$$name.log"; cat build/signoff-$$name.log; \
 	done; \
-	echo "== build/signoff-adc.log"; cat build/signoff-adc.log; \
-	echo "== verdicts"; for log in build/signoff-*.log; do tail -n 1 $$log; done; \
+	echo "== verdicts"; for name in $(BLOCKS) adc; do tail -n 1 build/signoff-$$name.log; done; \
 	exit $$status
 
 clean:

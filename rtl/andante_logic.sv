@@ -135,10 +135,13 @@ module andante_logic (
             return applied[4 + entry];
     endfunction
 
+    // Each line drives the gate of its unit's own inverter, so a line is low where the unit's
+    // bottom plate is to stand at VREFP. While SCAN_EN is high the P side stands at VREFP and
+    // the N side at VREFN, so that shifting the map moves no bottom plate.
     always_comb begin
         for (int unit = 0; unit < UNITS; unit++) begin
-            UNIT_P[unit] = SCAN_EN | !follow(chain[3*unit +: 3], code, stepped);
-            UNIT_N[unit] = !SCAN_EN & follow(chain[3*(UNITS+unit) +: 3], code, stepped);
+            UNIT_P[unit] = !SCAN_EN & follow(chain[3*unit +: 3], code, stepped);
+            UNIT_N[unit] = SCAN_EN | !follow(chain[3*(UNITS+unit) +: 3], code, stepped);
         end
     end
 

@@ -37,6 +37,10 @@ xdac_n TOPN
 + LN60 LN61 LN62 TAPN0 TAPN1 TAPN2 TAPN3 VREFP VREFN VDD VSS dac_side_n
 xdecap VREFP VREFN VSS reference_decap
 
+* supply decoupling: about 96 pF, damped by 2 ohm, so that the supply pins' package
+* inductance does not ring for tens of nanoseconds after each decision
+xsupply_decap VDD VSS supply_decap
+
 * compare and pace the trials
 xbias VBP VBN VDD VSS bias
 xcomparator TOPP TOPN CKC DEC READY VBP VDD VSS comparator
@@ -63,148 +67,23 @@ xrx_dec DEC VSS VSS VDD VDD DEC_L sky130_fd_sc_hd__buf_1
 
 * SAR logic
 xlogic VDD VSS RST_NB TRACK_LB READY_L FORCE_L DEC_L RANGE_B TEST_B SCAN_CLK_B SCAN_EN_B SCAN_IN_B
-+ UP0 UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 UP9 UP10 UP11
-+ UP12 UP13 UP14 UP15 UP16 UP17 UP18 UP19 UP20 UP21 UP22 UP23
-+ UP24 UP25 UP26 UP27 UP28 UP29 UP30 UP31 UP32 UP33 UP34 UP35
-+ UP36 UP37 UP38 UP39 UP40 UP41 UP42 UP43 UP44 UP45 UP46 UP47
-+ UP48 UP49 UP50 UP51 UP52 UP53 UP54 UP55 UP56 UP57 UP58 UP59
-+ UP60 UP61 UP62 UN0 UN1 UN2 UN3 UN4 UN5 UN6 UN7 UN8
-+ UN9 UN10 UN11 UN12 UN13 UN14 UN15 UN16 UN17 UN18 UN19 UN20
-+ UN21 UN22 UN23 UN24 UN25 UN26 UN27 UN28 UN29 UN30 UN31 UN32
-+ UN33 UN34 UN35 UN36 UN37 UN38 UN39 UN40 UN41 UN42 UN43 UN44
-+ UN45 UN46 UN47 UN48 UN49 UN50 UN51 UN52 UN53 UN54 UN55 UN56
-+ UN57 UN58 UN59 UN60 UN61 UN62 TAP_P0 TAP_P1 TAP_P2 TAP_P3 TAP_N0 TAP_N1
++ LP0 LP1 LP2 LP3 LP4 LP5 LP6 LP7 LP8 LP9 LP10 LP11
++ LP12 LP13 LP14 LP15 LP16 LP17 LP18 LP19 LP20 LP21 LP22 LP23
++ LP24 LP25 LP26 LP27 LP28 LP29 LP30 LP31 LP32 LP33 LP34 LP35
++ LP36 LP37 LP38 LP39 LP40 LP41 LP42 LP43 LP44 LP45 LP46 LP47
++ LP48 LP49 LP50 LP51 LP52 LP53 LP54 LP55 LP56 LP57 LP58 LP59
++ LP60 LP61 LP62 LN0 LN1 LN2 LN3 LN4 LN5 LN6 LN7 LN8
++ LN9 LN10 LN11 LN12 LN13 LN14 LN15 LN16 LN17 LN18 LN19 LN20
++ LN21 LN22 LN23 LN24 LN25 LN26 LN27 LN28 LN29 LN30 LN31 LN32
++ LN33 LN34 LN35 LN36 LN37 LN38 LN39 LN40 LN41 LN42 LN43 LN44
++ LN45 LN46 LN47 LN48 LN49 LN50 LN51 LN52 LN53 LN54 LN55 LN56
++ LN57 LN58 LN59 LN60 LN61 LN62 TAP_P0 TAP_P1 TAP_P2 TAP_P3 TAP_N0 TAP_N1
 + TAP_N2 TAP_N3 DONE_L DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8
 + DOUT9 SCAN_OUT andante_logic
 
-* drive the array, the ladder taps and the timer from the logic
-* A high UNIT input puts the unit's bottom plate at VREFP, through this inverter and the unit's own.
-xline_p0 UP0 VSS VSS VDD VDD LP0 sky130_fd_sc_hd__inv_1
-xline_p1 UP1 VSS VSS VDD VDD LP1 sky130_fd_sc_hd__inv_1
-xline_p2 UP2 VSS VSS VDD VDD LP2 sky130_fd_sc_hd__inv_1
-xline_p3 UP3 VSS VSS VDD VDD LP3 sky130_fd_sc_hd__inv_1
-xline_p4 UP4 VSS VSS VDD VDD LP4 sky130_fd_sc_hd__inv_1
-xline_p5 UP5 VSS VSS VDD VDD LP5 sky130_fd_sc_hd__inv_1
-xline_p6 UP6 VSS VSS VDD VDD LP6 sky130_fd_sc_hd__inv_1
-xline_p7 UP7 VSS VSS VDD VDD LP7 sky130_fd_sc_hd__inv_1
-xline_p8 UP8 VSS VSS VDD VDD LP8 sky130_fd_sc_hd__inv_1
-xline_p9 UP9 VSS VSS VDD VDD LP9 sky130_fd_sc_hd__inv_1
-xline_p10 UP10 VSS VSS VDD VDD LP10 sky130_fd_sc_hd__inv_1
-xline_p11 UP11 VSS VSS VDD VDD LP11 sky130_fd_sc_hd__inv_1
-xline_p12 UP12 VSS VSS VDD VDD LP12 sky130_fd_sc_hd__inv_1
-xline_p13 UP13 VSS VSS VDD VDD LP13 sky130_fd_sc_hd__inv_1
-xline_p14 UP14 VSS VSS VDD VDD LP14 sky130_fd_sc_hd__inv_1
-xline_p15 UP15 VSS VSS VDD VDD LP15 sky130_fd_sc_hd__inv_1
-xline_p16 UP16 VSS VSS VDD VDD LP16 sky130_fd_sc_hd__inv_1
-xline_p17 UP17 VSS VSS VDD VDD LP17 sky130_fd_sc_hd__inv_1
-xline_p18 UP18 VSS VSS VDD VDD LP18 sky130_fd_sc_hd__inv_1
-xline_p19 UP19 VSS VSS VDD VDD LP19 sky130_fd_sc_hd__inv_1
-xline_p20 UP20 VSS VSS VDD VDD LP20 sky130_fd_sc_hd__inv_1
-xline_p21 UP21 VSS VSS VDD VDD LP21 sky130_fd_sc_hd__inv_1
-xline_p22 UP22 VSS VSS VDD VDD LP22 sky130_fd_sc_hd__inv_1
-xline_p23 UP23 VSS VSS VDD VDD LP23 sky130_fd_sc_hd__inv_1
-xline_p24 UP24 VSS VSS VDD VDD LP24 sky130_fd_sc_hd__inv_1
-xline_p25 UP25 VSS VSS VDD VDD LP25 sky130_fd_sc_hd__inv_1
-xline_p26 UP26 VSS VSS VDD VDD LP26 sky130_fd_sc_hd__inv_1
-xline_p27 UP27 VSS VSS VDD VDD LP27 sky130_fd_sc_hd__inv_1
-xline_p28 UP28 VSS VSS VDD VDD LP28 sky130_fd_sc_hd__inv_1
-xline_p29 UP29 VSS VSS VDD VDD LP29 sky130_fd_sc_hd__inv_1
-xline_p30 UP30 VSS VSS VDD VDD LP30 sky130_fd_sc_hd__inv_1
-xline_p31 UP31 VSS VSS VDD VDD LP31 sky130_fd_sc_hd__inv_1
-xline_p32 UP32 VSS VSS VDD VDD LP32 sky130_fd_sc_hd__inv_1
-xline_p33 UP33 VSS VSS VDD VDD LP33 sky130_fd_sc_hd__inv_1
-xline_p34 UP34 VSS VSS VDD VDD LP34 sky130_fd_sc_hd__inv_1
-xline_p35 UP35 VSS VSS VDD VDD LP35 sky130_fd_sc_hd__inv_1
-xline_p36 UP36 VSS VSS VDD VDD LP36 sky130_fd_sc_hd__inv_1
-xline_p37 UP37 VSS VSS VDD VDD LP37 sky130_fd_sc_hd__inv_1
-xline_p38 UP38 VSS VSS VDD VDD LP38 sky130_fd_sc_hd__inv_1
-xline_p39 UP39 VSS VSS VDD VDD LP39 sky130_fd_sc_hd__inv_1
-xline_p40 UP40 VSS VSS VDD VDD LP40 sky130_fd_sc_hd__inv_1
-xline_p41 UP41 VSS VSS VDD VDD LP41 sky130_fd_sc_hd__inv_1
-xline_p42 UP42 VSS VSS VDD VDD LP42 sky130_fd_sc_hd__inv_1
-xline_p43 UP43 VSS VSS VDD VDD LP43 sky130_fd_sc_hd__inv_1
-xline_p44 UP44 VSS VSS VDD VDD LP44 sky130_fd_sc_hd__inv_1
-xline_p45 UP45 VSS VSS VDD VDD LP45 sky130_fd_sc_hd__inv_1
-xline_p46 UP46 VSS VSS VDD VDD LP46 sky130_fd_sc_hd__inv_1
-xline_p47 UP47 VSS VSS VDD VDD LP47 sky130_fd_sc_hd__inv_1
-xline_p48 UP48 VSS VSS VDD VDD LP48 sky130_fd_sc_hd__inv_1
-xline_p49 UP49 VSS VSS VDD VDD LP49 sky130_fd_sc_hd__inv_1
-xline_p50 UP50 VSS VSS VDD VDD LP50 sky130_fd_sc_hd__inv_1
-xline_p51 UP51 VSS VSS VDD VDD LP51 sky130_fd_sc_hd__inv_1
-xline_p52 UP52 VSS VSS VDD VDD LP52 sky130_fd_sc_hd__inv_1
-xline_p53 UP53 VSS VSS VDD VDD LP53 sky130_fd_sc_hd__inv_1
-xline_p54 UP54 VSS VSS VDD VDD LP54 sky130_fd_sc_hd__inv_1
-xline_p55 UP55 VSS VSS VDD VDD LP55 sky130_fd_sc_hd__inv_1
-xline_p56 UP56 VSS VSS VDD VDD LP56 sky130_fd_sc_hd__inv_1
-xline_p57 UP57 VSS VSS VDD VDD LP57 sky130_fd_sc_hd__inv_1
-xline_p58 UP58 VSS VSS VDD VDD LP58 sky130_fd_sc_hd__inv_1
-xline_p59 UP59 VSS VSS VDD VDD LP59 sky130_fd_sc_hd__inv_1
-xline_p60 UP60 VSS VSS VDD VDD LP60 sky130_fd_sc_hd__inv_1
-xline_p61 UP61 VSS VSS VDD VDD LP61 sky130_fd_sc_hd__inv_1
-xline_p62 UP62 VSS VSS VDD VDD LP62 sky130_fd_sc_hd__inv_1
-xline_n0 UN0 VSS VSS VDD VDD LN0 sky130_fd_sc_hd__inv_1
-xline_n1 UN1 VSS VSS VDD VDD LN1 sky130_fd_sc_hd__inv_1
-xline_n2 UN2 VSS VSS VDD VDD LN2 sky130_fd_sc_hd__inv_1
-xline_n3 UN3 VSS VSS VDD VDD LN3 sky130_fd_sc_hd__inv_1
-xline_n4 UN4 VSS VSS VDD VDD LN4 sky130_fd_sc_hd__inv_1
-xline_n5 UN5 VSS VSS VDD VDD LN5 sky130_fd_sc_hd__inv_1
-xline_n6 UN6 VSS VSS VDD VDD LN6 sky130_fd_sc_hd__inv_1
-xline_n7 UN7 VSS VSS VDD VDD LN7 sky130_fd_sc_hd__inv_1
-xline_n8 UN8 VSS VSS VDD VDD LN8 sky130_fd_sc_hd__inv_1
-xline_n9 UN9 VSS VSS VDD VDD LN9 sky130_fd_sc_hd__inv_1
-xline_n10 UN10 VSS VSS VDD VDD LN10 sky130_fd_sc_hd__inv_1
-xline_n11 UN11 VSS VSS VDD VDD LN11 sky130_fd_sc_hd__inv_1
-xline_n12 UN12 VSS VSS VDD VDD LN12 sky130_fd_sc_hd__inv_1
-xline_n13 UN13 VSS VSS VDD VDD LN13 sky130_fd_sc_hd__inv_1
-xline_n14 UN14 VSS VSS VDD VDD LN14 sky130_fd_sc_hd__inv_1
-xline_n15 UN15 VSS VSS VDD VDD LN15 sky130_fd_sc_hd__inv_1
-xline_n16 UN16 VSS VSS VDD VDD LN16 sky130_fd_sc_hd__inv_1
-xline_n17 UN17 VSS VSS VDD VDD LN17 sky130_fd_sc_hd__inv_1
-xline_n18 UN18 VSS VSS VDD VDD LN18 sky130_fd_sc_hd__inv_1
-xline_n19 UN19 VSS VSS VDD VDD LN19 sky130_fd_sc_hd__inv_1
-xline_n20 UN20 VSS VSS VDD VDD LN20 sky130_fd_sc_hd__inv_1
-xline_n21 UN21 VSS VSS VDD VDD LN21 sky130_fd_sc_hd__inv_1
-xline_n22 UN22 VSS VSS VDD VDD LN22 sky130_fd_sc_hd__inv_1
-xline_n23 UN23 VSS VSS VDD VDD LN23 sky130_fd_sc_hd__inv_1
-xline_n24 UN24 VSS VSS VDD VDD LN24 sky130_fd_sc_hd__inv_1
-xline_n25 UN25 VSS VSS VDD VDD LN25 sky130_fd_sc_hd__inv_1
-xline_n26 UN26 VSS VSS VDD VDD LN26 sky130_fd_sc_hd__inv_1
-xline_n27 UN27 VSS VSS VDD VDD LN27 sky130_fd_sc_hd__inv_1
-xline_n28 UN28 VSS VSS VDD VDD LN28 sky130_fd_sc_hd__inv_1
-xline_n29 UN29 VSS VSS VDD VDD LN29 sky130_fd_sc_hd__inv_1
-xline_n30 UN30 VSS VSS VDD VDD LN30 sky130_fd_sc_hd__inv_1
-xline_n31 UN31 VSS VSS VDD VDD LN31 sky130_fd_sc_hd__inv_1
-xline_n32 UN32 VSS VSS VDD VDD LN32 sky130_fd_sc_hd__inv_1
-xline_n33 UN33 VSS VSS VDD VDD LN33 sky130_fd_sc_hd__inv_1
-xline_n34 UN34 VSS VSS VDD VDD LN34 sky130_fd_sc_hd__inv_1
-xline_n35 UN35 VSS VSS VDD VDD LN35 sky130_fd_sc_hd__inv_1
-xline_n36 UN36 VSS VSS VDD VDD LN36 sky130_fd_sc_hd__inv_1
-xline_n37 UN37 VSS VSS VDD VDD LN37 sky130_fd_sc_hd__inv_1
-xline_n38 UN38 VSS VSS VDD VDD LN38 sky130_fd_sc_hd__inv_1
-xline_n39 UN39 VSS VSS VDD VDD LN39 sky130_fd_sc_hd__inv_1
-xline_n40 UN40 VSS VSS VDD VDD LN40 sky130_fd_sc_hd__inv_1
-xline_n41 UN41 VSS VSS VDD VDD LN41 sky130_fd_sc_hd__inv_1
-xline_n42 UN42 VSS VSS VDD VDD LN42 sky130_fd_sc_hd__inv_1
-xline_n43 UN43 VSS VSS VDD VDD LN43 sky130_fd_sc_hd__inv_1
-xline_n44 UN44 VSS VSS VDD VDD LN44 sky130_fd_sc_hd__inv_1
-xline_n45 UN45 VSS VSS VDD VDD LN45 sky130_fd_sc_hd__inv_1
-xline_n46 UN46 VSS VSS VDD VDD LN46 sky130_fd_sc_hd__inv_1
-xline_n47 UN47 VSS VSS VDD VDD LN47 sky130_fd_sc_hd__inv_1
-xline_n48 UN48 VSS VSS VDD VDD LN48 sky130_fd_sc_hd__inv_1
-xline_n49 UN49 VSS VSS VDD VDD LN49 sky130_fd_sc_hd__inv_1
-xline_n50 UN50 VSS VSS VDD VDD LN50 sky130_fd_sc_hd__inv_1
-xline_n51 UN51 VSS VSS VDD VDD LN51 sky130_fd_sc_hd__inv_1
-xline_n52 UN52 VSS VSS VDD VDD LN52 sky130_fd_sc_hd__inv_1
-xline_n53 UN53 VSS VSS VDD VDD LN53 sky130_fd_sc_hd__inv_1
-xline_n54 UN54 VSS VSS VDD VDD LN54 sky130_fd_sc_hd__inv_1
-xline_n55 UN55 VSS VSS VDD VDD LN55 sky130_fd_sc_hd__inv_1
-xline_n56 UN56 VSS VSS VDD VDD LN56 sky130_fd_sc_hd__inv_1
-xline_n57 UN57 VSS VSS VDD VDD LN57 sky130_fd_sc_hd__inv_1
-xline_n58 UN58 VSS VSS VDD VDD LN58 sky130_fd_sc_hd__inv_1
-xline_n59 UN59 VSS VSS VDD VDD LN59 sky130_fd_sc_hd__inv_1
-xline_n60 UN60 VSS VSS VDD VDD LN60 sky130_fd_sc_hd__inv_1
-xline_n61 UN61 VSS VSS VDD VDD LN61 sky130_fd_sc_hd__inv_1
-xline_n62 UN62 VSS VSS VDD VDD LN62 sky130_fd_sc_hd__inv_1
+* The logic's output cells drive the unit lines, the ladder taps and the timer. A unit line
+* drives only the gate of its unit's own inverter, so it needs no line driver of its own:
+* a low line puts the unit's bottom plate at VREFP.
 
 * estimated wire load, about 100 um of met2 from the logic to each unit
 cw_lp0 LP0 VSS 15f

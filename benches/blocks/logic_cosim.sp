@@ -64,7 +64,7 @@ xlogic vdd 0 rst_n track ready force dec range test scan_clk scan_en scan_in uni
 + unit_n61 unit_n62 tap_p0 tap_p1 tap_p2 tap_p3 tap_n0 tap_n1 tap_n2 tap_n3 done dout0 dout1 dout2
 + dout3 dout4 dout5 dout6 dout7 dout8 dout9 scan_out andante_logic
 
-* loads as in the macro: a kit inverter on each unit line, buffers on the taps and DONE
+* loads: a kit inverter on each unit line, near the gate load of the unit's own inverter; buffers on the taps and DONE
 xload_p0 unit_p0 0 0 vdd vdd line_p0 sky130_fd_sc_hd__inv_1
 xload_p1 unit_p1 0 0 vdd vdd line_p1 sky130_fd_sc_hd__inv_1
 xload_p2 unit_p2 0 0 vdd vdd line_p2 sky130_fd_sc_hd__inv_1
@@ -275,7 +275,8 @@ foreach net unit_p0 unit_n62 tap_p3 tap_n0 tap_n1 tap_n2 tap_n3
     let failed = failed + 1
   end
 end
-let order_errors = (seen_unit_p0 gt half) + (seen_unit_n62 gt half) + (seen_tap_p3 lt half)
+* a unit line is low where its bottom plate stands at VREFP: high for P unit 0 and N unit 62
+let order_errors = (seen_unit_p0 lt half) + (seen_unit_n62 lt half) + (seen_tap_p3 lt half)
 let order_errors = order_errors + (seen_tap_n0 lt half) + (seen_tap_n1 gt half) + (seen_tap_n2 lt half) + (seen_tap_n3 gt half)
 let measures_failed = failed
 print wrong_codes missing_done order_errors measures_failed

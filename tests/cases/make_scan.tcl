@@ -2,9 +2,9 @@
 #
 # Writes d_source tables beside this script that shift a map into the 378-bit
 # chain: scan_scrambled.txt moves every unit of each side to a group drawn by a
-# fixed-seed shuffle of the reset map's entries, and scan_test.txt shifts in two
-# maps one after the other, each keeping the reset map but coding unit 0 of one
-# side (P, then N) as the unit under test (entry 7), taken from the 32-group.
+# fixed-seed shuffle of the reset map's entries, and scan_test_p.txt and
+# scan_test_n.txt each shift in the reset map with unit 0 of one side (P or N)
+# coded as the unit under test (entry 7), taken from the 32-group.
 
 set here [file dirname [file normalize [info script]]]
 
@@ -75,6 +75,7 @@ set scrambled [list [shuffle [reset_map] 20261223] [shuffle [reset_map] 4242]]
 write_stimulus [file join $here scan_scrambled.txt] [list [chain_of $scrambled]] {0} "scrambled map for the convert bench."
 
 set tested [lreplace [reset_map] 0 0 7]
-write_stimulus [file join $here scan_test.txt] \
-    [list [chain_of [list $tested [reset_map]]] [chain_of [list [reset_map] $tested]]] {0 3000} \
-    "P unit 0 under test, then N unit 0."
+write_stimulus [file join $here scan_test_p.txt] [list [chain_of [list $tested [reset_map]]]] {0} \
+    "P unit 0 under test."
+write_stimulus [file join $here scan_test_n.txt] [list [chain_of [list [reset_map] $tested]]] {0} \
+    "N unit 0 under test."

@@ -61,8 +61,9 @@ module tb_andante_logic;
     int unknown_outputs = 0;
     string misses [$];
 
+    // a low line puts the unit's bottom plate at VREFP, through the unit's own inverter
     function automatic real bottom(input logic line);
-        return line ? VREF : 0.0;
+        return line ? 0.0 : VREF;
     endfunction
 
     function automatic real ladder_p();
@@ -174,7 +175,8 @@ module tb_andante_logic;
         #5;
         held_p = UNIT_P;
         held_n = UNIT_N;
-        if (held_p !== {63{1'b1}} || held_n !== {63{1'b0}})
+        // P bottom plates at VREFP (low lines), N bottom plates at VREFN (high lines)
+        if (held_p !== {63{1'b0}} || held_n !== {63{1'b1}})
             moved++;
         for (int index = CHAIN - 1; index >= 0; index--) begin
             SCAN_IN = map[index];

@@ -1,24 +1,21 @@
-* andante TEST conversions
-
-* one TEST conversion with P unit 0 under test, then one with N unit 0, in RANGE 1 with
-* the inputs shorted at 0.6 V, less the differential offset vd (default 0)
-.param vd = 0
+* Body of the TEST-conversion benches test_mode_p.sp and test_mode_n.sp: one TEST
+* conversion in RANGE 1 with the inputs shorted at 0.6 V, less the differential offset vd.
+* The including deck defines vd and the model scan_source, the d_source that shifts its map in.
 vsup vdd_src 0 {vdd}
 vref vref_src 0 {vref}
 vinp inp_src 0 {0.6 + vd / 2}
 vinn inn_src 0 {0.6 - vd / 2}
 
-* track through each scan, sample edges at 2.4 and 5.4 us
-vclk s_clk 0 pwl(0 {vdd} 2400n {vdd} 2401n 0 3150n 0 3151n {vdd} 5400n {vdd} 5401n 0)
+* track through the scan, sample edge at 2.4 us
+vclk s_clk 0 pwl(0 {vdd} 2400n {vdd} 2401n 0 3150n 0 3151n {vdd})
 vrst s_rst_n 0 pwl(0 0 100n 0 101n {vdd})
 vrange s_range 0 {vdd}
 vtest s_test 0 {vdd}
 vdelay0 s_delay0 0 0
 vdelay1 s_delay1 0 0
 
-* shift each map in from the MCU's side
+* shift the map in from the MCU's side
 ascan [s_sclk_d s_sen_d s_sin_d] scan_source
-.model scan_source d_source input_file="$ROOT/tests/cases/scan_test.txt"
 abridge [s_sclk_d s_sen_d s_sin_d] [s_sclk s_sen s_sin] scan_levels
 .model scan_levels dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p input_load=1f
 
@@ -28,7 +25,6 @@ abridge [s_sclk_d s_sen_d s_sin_d] [s_sclk s_sen s_sin] scan_levels
 .control
 set num_threads=1
 save v(clk) v(inp_src) v(inn_src) v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-tran 1n 6.15u 0 $max_step
+tran 1n 3.15u 0 $max_step
 .endc
 .include $ROOT/benches/write_codes.spice
-.end

@@ -14,11 +14,11 @@ The macro is not signed off yet: `signoff run signoff/adc.toml` ends SIGNOFF OPE
  VINN --[bootstrap_switch]--+-- TOPN -------------------+            v
           [dac_side_n]                                        [async_timer] <-- DELAY[1:0]
                ^  126 unit lines, 2 x 4 tap bits                |  CKC, FORCE, STEP
-               |  (kit inverters and buffers)                   v
+               |  (the logic's own output cells)                v
                +-------------------------------------- [andante_logic, SystemVerilog]
  CLK --[sample_clock]--> switches, timer, logic       <-- RST_N RANGE TEST SCAN_*
  VREFP/VREFN --[reference_decap]--> unit drivers, ladders    --> DOUT[9:0] DONE SCAN_OUT
-                  [bias] --> preamp tail
+ VDD/VSS --[supply_decap, 100 pF behind 2 ohm]   [bias] --> preamp tail
 ```
 
 ## Results
@@ -61,7 +61,7 @@ Two commands do all the set-up on a fresh machine:
 | Target | What it runs |
 |---|---|
 | `make signoff` | every sign-off configuration whole, as CI does |
-| `make test-mode OFFSET=-0.00234` | one TEST conversion with P unit 0 under test and one with N unit 0, with an optional differential offset in volts |
+| `make test-mode OFFSET=-0.00234` | one TEST conversion with P unit 0 under test and one with N unit 0, each after its own scan-in, run side by side, with an optional differential offset in volts |
 | `make reference` | the dc bench at tt with the sign-off's simulator settings and with tight reference settings, codes side by side |
 | `make crossings` | every block bench and the single bench at the crossings of the supply, temperature and passive ranges |
 | `make layout` | the DAC array's layout, painted by layout/dac_array.tcl into build/layout/ |
