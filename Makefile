@@ -9,9 +9,9 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists logic synth convert test-mode reference crossings unit-caps test signoff clean
+.PHONY: all netlists logic synth extraction convert test-mode reference crossings unit-caps test signoff clean
 
-all: netlists logic synth layout
+all: netlists logic synth layout extraction
 
 # leaf cells
 netlists: $(NETLISTS)
@@ -52,6 +52,13 @@ build/layout/dac_array.gds: layout/dac_array.tcl
 	@mkdir -p build/layout
 	OUT=build/layout magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_array.tcl > build/layout/magic.log 2>&1
 	@grep -q '^wrote build/layout/dac_array.gds' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+
+# the drawn array as the macro's benches simulate it: Magic's extraction, with couplings under
+# 1 fF between two lines (not the top plate) moved to VSS at both ends
+extraction: build/extracted/dac_array_lumped.spice
+build/extracted/dac_array_lumped.spice: build/layout/dac_array.gds flow/lump_couplings.tcl
+	signoff extract signoff/dac_array.toml dac_array
+	tclsh flow/lump_couplings.tcl build/extracted/dac_array.spice $@ 1 VSS TOP
 
 # each unit's extracted capacitance to the top plate and its ratio to the mean
 unit-caps: layout

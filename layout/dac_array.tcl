@@ -42,7 +42,8 @@ set track0 0.45     ;# first unit line in a column
 set track_pitch 0.40
 set port_y -3.0     ;# line ports below the ring
 set bottom_y -1.5   ;# ladder bottom-plate route below the ring
-set strap 0.2       ;# half width of the TOP straps
+set strap 0.2       ;# half width of the TOP exit strap (met4 is 0.3 um at least)
+set exit_col 3      ;# the TOP strap leaves in the column gap right of this unit column
 
 units microns
 snap internal
@@ -73,16 +74,23 @@ proc rails {} {
     r m2 0 1.2 $pitch 1.6
     r m2 0 4.3 $pitch 4.7
 }
-# the 5 x 5 MIM unit on its bottom plate
+# the 5 x 5 MIM unit on its bottom plate; the plate reaches 0.55 um past the top plate towards the
+# row gaps (1.2 um apart, capm.2b), so that less of the top plate's fringe ends on the rails below
 proc mim {} {
-    r m3 0.8 0.8 6.2 6.2
+    r m3 0.8 0.6 6.2 6.4
     r mimcap 1.0 1.0 6.0 6.0
     r mimcc 1.2 1.2 5.8 5.8
     r m4 1.15 1.15 5.85 5.85
 }
-# top plate to the strap in the column gap on the right
+# top plate out to the four tile edges, where the fingers of the next plates meet it: the plates
+# join as a mesh with no strap, and every unit sees the same metal4 over its own bottom plate
+# (an edge unit's fingers towards the ring end at the tile edge, 0.8 um short of the dummy's metal3).
+# The vertical fingers lie right of the line tracks, where the VSS rail under the row gap is 0.4 um.
 proc top_finger {} {
     r m4 5.85 3.2 7.0 3.8
+    r m4 0 3.2 1.15 3.8
+    r m4 5.2 5.85 5.8 7.0
+    r m4 5.2 0 5.8 1.15
 }
 # bottom plate down to M1 at the right of the plate
 proc bottom_stack {y} {
@@ -155,7 +163,6 @@ rails
 mim
 r m3 6.2 1.2 6.55 1.6
 r via2 6.2 1.26 6.48 1.54
-r m3 2.9 6.2 3.5 6.45
 r via3 3.04 6.08 3.36 6.40
 r m4 2.9 5.85 3.5 6.45
 
@@ -293,14 +300,13 @@ for {set tr 0} {$tr < $tiles} {incr tr} {
 
 close $places
 
-# TOP: straps in the column gaps, joined above the ring
-set top_y [expr {$side + 1.0}]
-for {set b 1} {$b < $tiles} {incr b} {
-    set x [expr {$b * $pitch}]
-    r m4 [expr {$x - $strap}] [expr {$pitch - 1.0}] [expr {$x + $strap}] [expr {$top_y + 0.6}]
-}
-r m4 [expr {$pitch - $strap}] $top_y [expr {($tiles - 1) * $pitch + $strap}] [expr {$top_y + 0.6}]
-tag TOP m4 [expr {$side / 2.0}] [expr {$top_y + 0.3}]
+# TOP: the plates joined to each other directly by their fingers, with no strap over the rails
+# or beside the dummy ring, whose plates are VREFN: every metal4 wire there charges TOP against a
+# fixed net and attenuates the step. One strap leaves the top row between two dummies for the port.
+set x [expr {($exit_col + 2) * $pitch}]
+set y [expr {($tiles - 2) * $pitch}]
+r m4 [expr {$x - $strap}] [expr {$y + 3.2}] [expr {$x + $strap}] [expr {$side + 0.6}]
+tag TOP m4 $x [expr {$side + 0.3}]
 
 # VSS, VREFN and VREFP buses on both sides, fed by the rails of every row
 set buses {VSS -1.5 VREFN -3.0 VREFP -4.5}

@@ -71,9 +71,11 @@ xunit62 TOP U62 VREFP VREFN VSS dac_unit
 xladder TOP T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 C0 C1 C2 C3 VDD VSS ladder_unit
 
 * estimated wire loads
-* The top-plate route is kept to 25 fF so that, with the switch junction and the
-* comparator input, the top-plate parasitic stays within 2% of the 64 units.
-cwire_top TOP VSS 25f
+* The top plate of the drawn array (plates joined as a metal4 mesh, one exit strap)
+* extracts to 32 fF against fixed nets: 21 fF to VSS and the substrate, 9 fF to VREFN,
+* 2 fF to VREFP, under 1 fF to the lines. With the switch junction and the comparator
+* input the top-plate parasitic stays within 2% of the 64 units.
+cwire_top TOP VSS 32f
 cwire_u0 U0 VSS 4f
 cwire_u1 U1 VSS 4f
 cwire_u2 U2 VSS 4f

@@ -58,3 +58,5 @@ Each note below is a failure met while building the macro, with its cause and fi
    56-tap-selector-cost
    57-receiver-timing-large-step
    58-loose-charge-tolerance
+   59-top-plate-attenuation
+   60-supply-ringing-cost
