@@ -85,3 +85,13 @@ that setting was rejected. The adopted settings (gear, xtrtol 2, 1 ns largest st
 netlist gave the same sixteen codes, with conversion times within 0.1 ns of the reference's,
 in 37.5 CPU-minutes. Both runs shared the cores with other runs. The dc bench's own
 ``make reference`` target runs the pair again on the present tree.
+
+After the macro gained its damped supply decap and its unit lines lost their line drivers,
+``make reference`` was run again on 2026-12-24, on the schematic array (the drawn array
+entered the macro's benches after it). The reference run (2,172 CPU-seconds) and the adopted
+settings (875 CPU-seconds) read the same sixteen codes as before, 33 to 992, and their
+conversion times, 239.3 to 241.2 ns and 239.0 to 241.1 ns, differ by at most 1.2 ns (0.5%).
+A run by hand of a deck that signoff had written, with signoff's start-up file
+(SPICE_USERINIT_DIR), took the same number of iterations as the run through signoff, to the
+last one (single at tt, twice: 18,043 and 18,174). Without that file, which holds xtrtol 2
+and the largest step, a run by hand is not comparable.

@@ -2,7 +2,7 @@
 
 andante is a 10-bit, 1 MS/s differential SAR ADC hard macro for a SKY130 microcontroller. Its capacitive DAC is built from unit capacitors that can be reassigned among the SAR trial groups after fabrication, through a scan register, so that their mismatch cancels. It offers two input ranges (10 bits over 2.4 Vpp, or 9 bits over 1.2 Vpp at the same 2.34 mV LSB) and holds its codes while the MCU's logic disturbs the shared supply.
 
-The macro is not signed off yet: `signoff run signoff/adc.toml` ends SIGNOFF OPEN, because the real-number model, the assignment search, the logic's OpenROAD flow and the datasheet are still to come, and the macro's benches still simulate the schematic of the DAC array rather than its extracted layout. Every analog block is drawn as transistors and the whole macro converts in ngspice at every corner, with the SAR logic co-simulated from its RTL. One side's DAC array is drawn in Magic and signed off extracted on its own (signoff/dac_array.toml, SIGNOFF PASS).
+The macro is not signed off yet: `signoff run signoff/adc.toml` ends SIGNOFF OPEN, because the real-number model, the assignment search, the logic's OpenROAD flow and the datasheet are still to come. Every analog block is drawn as transistors and the whole macro converts in ngspice at every corner, with the SAR logic co-simulated from its RTL. One side's DAC array is drawn in Magic, signed off extracted on its own (signoff/dac_array.toml, SIGNOFF PASS), and its extraction stands in both sides of the macro in every macro bench; the other blocks are schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -65,6 +65,7 @@ Two commands do all the set-up on a fresh machine:
 | `make reference` | the dc bench at tt with the sign-off's simulator settings and with tight reference settings, codes side by side |
 | `make crossings` | every block bench and the single bench at the crossings of the supply, temperature and passive ranges |
 | `make layout` | the DAC array's layout, painted by layout/dac_array.tcl into build/layout/ |
+| `make extraction` | the drawn array's extraction as the macro's benches simulate it (flow/lump_couplings.tcl) |
 
 ## Pins
 
@@ -98,7 +99,7 @@ In TEST, the first comparator decision is discarded: at its clock the unit under
 | layout/ | the Magic Tcl script that draws dac_array, its plot and its per-unit capacitance report |
 | rtl/ | andante_logic in SystemVerilog; rtl/cosim/ holds its co-simulation view, which splits the 63-bit unit vectors for ngspice's 32-bit ports |
 | benches/ | plain ngspice decks of the macro (harness.spice feeds it as the MCU does) and benches/blocks/ for the leaf cells; codes.tcl computes the conversion figures |
-| flow/ | synthesis of the logic, its conversion to a SPICE netlist of kit cells, and the CPU-time report |
+| flow/ | synthesis of the logic, its conversion to a SPICE netlist of kit cells, the coupling lumper of the drawn array's extraction, and the CPU-time report |
 | signoff/ | adc.toml (the specification table, including an unchanged copy of the locked limits), the block configurations, dac_array.toml, the crossing and reference runs, and the pending list |
 | tests/ | tests of the measurement scripts and the entry script, the logic testbench, planted faults and generated bench inputs |
 | doc/ | the design review record, CPU times, simulator settings, crossing runs and the design failures met so far |
@@ -108,8 +109,9 @@ In TEST, the first comparator decision is discarded: at its clock the unit under
 The pending list, signoff/pending, names every row that is not met and every part not yet built, with its reason; CI prints it on every run. The main ones:
 
 - The real-number model, the assignment search, the MCU's calibration procedure, the logic's OpenROAD flow and the datasheet are not built yet.
-- The macro's benches simulate the schematic of the DAC array with estimated wire loads. The drawn array is signed off on its own, extracted, and its top plate carries 54 fF of wiring against the 25 fF estimate, which will take dac_attenuation (at least 0.98, 0.9826 now at ff_hot) below its bound once the extracted array is in the macro.
-- A scan-in of the map costs about seven conversions of simulation time, over the two planned: every kit-cell edge at the pins costs the whole macro 50 to 90 time points.
+- The macro's benches simulate the drawn array's extraction with its couplings under 1 fF between two driven lines moved to ground at both ends (383 of 2,064 fF, none of the top plate's), which costs a third less CPU time than every coupling kept and gave the same code and conversion time on the single bench (signoff/macro.toml). The block benches of signoff/sampling.toml still use the schematic array, whose top-plate estimate now follows the extraction (32 fF).
+- A scan-in of the map costs about seven conversions of simulation time, over the two planned: every edge at the pins costs the whole macro about 50 time points.
+- The whole sign-off is over its CPU budget of 250 minutes (doc/cpu_time.rst).
 - At the crossing of ss transistors with low resistors and capacitors the timeout is 21.9 ns, under its 25 ns bound (doc/crossings.rst).
 
 doc/cpu_time.rst gives the CPU time of the last whole sign-off run, doc/simulation_settings.rst the simulator settings and the runs that chose them, doc/crossings.rst the runs at the crossings of the ranges, and doc/failures/ the design failures met so far, each with its cause and fix.
