@@ -1,0 +1,48 @@
+Sign-off over its CPU budget
+============================
+
+The whole sign-off run stays over the 250 CPU-minutes of ngspice's own time and over 45
+minutes on 8 cores, after four cuts that each kept the dc bench's codes against the
+reference run.
+
+Cause: the number of conversions that the specification's acceptance check asks for, times
+the cost of one conversion of the whole macro. The macro benches convert about 257 times:
+dc 16 inputs at three corners and three mismatch samples (96), ripple 16 to 18 a range in two
+ranges at three corners (about 108), convert a scan-in of about seven conversions' time and
+six conversions at three corners (about 39), startup (about 6) and stream (8). One
+conversion of the single bench at tt costs 66 CPU-seconds with the extracted array alone on
+the cores (61 on the schematic array), and the dc bench at tt 875 CPU-seconds for sixteen.
+At that rate the macro's conversions alone hold about 280 CPU-minutes; the power bench,
+which runs the synthesised logic as 2,063 kit cells (about 20,000 MOSFETs against the
+analog part's 650) for one conversion, about 40 more; the block configurations about 36.
+That is about 360 CPU-minutes with no other run on the cores, and the runs of .ci/run share
+the cores, which lengthened each run's CPU time by about 30% in the clean run of 2026-12-23.
+The 45 minutes on 8 cores follow: 360 CPU-minutes need at least 45 minutes of 8 cores
+packed without a gap, and the power bench's one run is a single thread of 40 minutes or more.
+
+Attempts, each recorded with its run:
+
+1. The tap selector: a two-level selector of 96 MOSFETs a side in place of a one-hot decoder
+   of 168; one conversion at tt took 0.66 of the CPU time (the note on the tap selector's
+   cost).
+2. Simulator settings: gear with xtrtol 2 adopted, 20,376 transient iterations against
+   26,979 for one conversion; a larger step, xtrtol 3 and chgtol 1e-12 moved codes against
+   the reference run and were rejected (Simulator settings, and the note on a loose charge
+   tolerance).
+3. The supply: a damped supply decap in the macro stopped the package's ringing, which had
+   held the step near 10 ps after every comparator edge; one conversion at tt went from 85 to
+   65 CPU-seconds (the note on supply ringing).
+4. The aggressor and the extracted array: an aggressor with one edge in 400 ns in place of
+   25 edges a microsecond, and the extracted array's couplings under 1 fF between driven
+   lines moved to ground (497 capacitors for 2,631), which took the conversion with the
+   extracted array from 98 to 66 CPU-seconds with the same code (signoff/macro.toml).
+5. The scan-in: bit periods of 20, 5 and 2.5 ns, PWL sources in place of the digital source
+   and two charge tolerances; each edge at the pins costs about 50 time points of the whole
+   macro whatever the clock rate, so the scan-in stays at about seven conversions
+   (scan_cost on the pending list).
+
+What would still close the gap was not found here: each conversion would have to cost about
+40 CPU-seconds with nothing else changed, and what is left is the comparator's regeneration
+and the DAC's settling at every decision, which the time step has to follow, and the
+analog part's 650 MOSFETs at every time point. conversion_cost and scan_cost stay on the
+pending list as unmet, with the totals of the last clean run in CPU time of the sign-off.
