@@ -9,7 +9,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists logic synth extraction convert test-mode reference crossings unit-caps test signoff clean
+.PHONY: all netlists logic synth extraction convert test-mode reference crossings unit-caps test signoff cpu-time clean
 
 all: netlists logic synth layout extraction
 
@@ -119,6 +119,11 @@ signoff: all
 	done; \
 	echo "== verdicts"; for name in $(BLOCKS) adc; do tail -n 1 build/signoff-$$name.log; done; \
 	exit $$status
+
+# doc/cpu_time.rst from the ngspice logs of the last whole `make signoff`; RUN names that run
+RUN ?= the last whole sign-off run in build/signoff
+cpu-time:
+	tclsh flow/cpu_times.tcl build/signoff doc/cpu_time.rst "$(RUN)"
 
 clean:
 	rm -rf build

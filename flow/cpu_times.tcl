@@ -3,10 +3,12 @@
 # Writes doc/cpu_time.rst from the ngspice logs of the last whole sign-off run in
 # build/signoff: every run's own analysis and netlist-loading times, as its rusage
 # report prints them, summed by configuration and bench against the 250-minute budget.
+# Arguments: the sign-off runs' folder, the page to write, and a line naming the run.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set runs_folder [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root build signoff]}]
 set output [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root doc cpu_time.rst]}]
+set run_name [expr {[llength $argv] > 2 ? [lindex $argv 2] : "the sign-off run in $runs_folder"}]
 set configurations {adc sampling comparator timer dac_array}
 set budget_minutes 250
 
@@ -55,9 +57,20 @@ foreach name $configurations {
     }
     set by_bench {}
     foreach log [lsort $logs] {
-        set parts [file split [string range [file dirname $log] [string length $folder] end]]
-        set kind [lindex $parts 1]
-        set bench [expr {$kind eq "spec" ? [lindex $parts 2] : "$kind [lindex $parts 2]"}]
+        # an ngspice log lies at spec/<bench>/<corner>/run.log, in the configuration's
+        # own run or in a planted fault's run at faults/<fault>/run/; the run.log of
+        # faults/<fault>/ is the sign-off command's own report of that fault, not ngspice's
+        set parts [lrange [file split [string range [file dirname $log] [string length $folder] end]] 1 end]
+        if {[llength $parts] == 3 && [lindex $parts 0] eq "spec"} {
+            set bench [lindex $parts 1]
+        } elseif {[llength $parts] == 6 && [lindex $parts 0] eq "faults" && [lrange $parts 2 3] eq {run spec}} {
+            set bench "fault [lindex $parts 1]: [lindex $parts 4]"
+        } elseif {[llength $parts] == 2 && [lindex $parts 0] eq "faults"} {
+            continue
+        } else {
+            puts stderr "cpu_times: $log is in no known place of a sign-off run"
+            exit 1
+        }
         if {[catch {ngspice_seconds $log} seconds]} {
             puts stderr "cpu_times: $seconds"
             exit 1
@@ -86,6 +99,8 @@ puts $out "(make signoff) in build/signoff. Each figure is ngspice's own time fr
 puts $out "report at the end of every run, analysis plus netlist loading, summed over the runs"
 puts $out "of a bench at every corner and sample, and over the planted faults' runs. Magic,"
 puts $out "netgen, KLayout and Icarus are not counted."
+puts $out ""
+puts $out "The run summed here: $run_name."
 puts $out ""
 puts $out [format "The whole sign-off took %.1f CPU-minutes of ngspice in %d runs, against a budget of %d." $total_minutes $runs $budget_minutes]
 puts $out ""

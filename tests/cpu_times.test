@@ -58,5 +58,23 @@ test total-4 {a garbled time fails} -body {
     exec tclsh $script $base $report
 } -returnCodes error -match glob -result {*rusage report*}
 
+test faults-1 {a planted fault's ngspice runs count, the sign-off command's own report of the fault does not} -body {
+    write_tree $base
+    write_log [file join $base comparator faults swapped] "" ""
+    write_log [file join $base comparator faults swapped run spec comparator_bench tt] 60 0
+    exec tclsh $script $base $report
+    set handle [open $report r]
+    set text [read $handle]
+    close $handle
+    regexp {took ([0-9.]+) CPU-minutes of ngspice in (\d+) runs} $text - minutes runs
+    list $minutes $runs [regexp {fault swapped: comparator_bench} $text]
+} -result {4.4 7 1}
+
+test faults-2 {a log in no known place of a sign-off run fails} -body {
+    write_tree $base
+    write_log [file join $base timer spec bench tt extra] 6 0
+    exec tclsh $script $base $report
+} -returnCodes error -match glob -result {*in no known place*}
+
 file delete -force $base $report
 cleanupTests

@@ -38,11 +38,21 @@ Attempts, each recorded with its run:
    extracted array from 98 to 66 CPU-seconds with the same code (signoff/macro.toml).
 5. The scan-in: bit periods of 20, 5 and 2.5 ns, PWL sources in place of the digital source
    and two charge tolerances; each edge at the pins costs about 50 time points of the whole
-   macro whatever the clock rate, so the scan-in stays at about seven conversions
-   (scan_cost on the pending list).
+   macro whatever the clock rate, so the scan-in stays at about seven conversions in the
+   TEST bench and ten in the convert bench of the clean run (scan_cost on the pending list).
+
+Measured: the clean run of .ci/run on commit ab01c0e (empty HOME, started at 05:43 UTC on
+2026-12-24, exit 0) took 292.6 CPU-minutes of ngspice in 123 runs and 71 minutes on 8 cores
+(CPU time of the sign-off). Its macro benches converted 237 times; the dc bench at tt took
+897 CPU-seconds for sixteen conversions (56 each, with up to six macro runs beside two block
+runs), less than the 66 CPU-seconds of the single bench alone, so the estimate above was
+high. The macro's benches hold 271.3 minutes (dc 86.9, ripple 99.8, convert 44.1, power
+23.5, stream 8.4, startup 8.2), the block configurations 21.2. The gap is 43 CPU-minutes, 15%
+of the run. The power bench started last, as signoff starts the macro's runs in the order of
+the specification rows, and ran alone for 34 minutes at the end with 16 GB resident.
 
 What would still close the gap was not found here: each conversion would have to cost about
-40 CPU-seconds with nothing else changed, and what is left is the comparator's regeneration
+46 CPU-seconds with nothing else changed, and what is left is the comparator's regeneration
 and the DAC's settling at every decision, which the time step has to follow, and the
 analog part's 650 MOSFETs at every time point. conversion_cost and scan_cost stay on the
 pending list as unmet, with the totals of the last clean run in CPU time of the sign-off.

@@ -2,7 +2,7 @@
 
 andante is a 10-bit, 1 MS/s differential SAR ADC hard macro for a SKY130 microcontroller. Its capacitive DAC is built from unit capacitors that can be reassigned among the SAR trial groups after fabrication, through a scan register, so that their mismatch cancels. It offers two input ranges (10 bits over 2.4 Vpp, or 9 bits over 1.2 Vpp at the same 2.34 mV LSB) and holds its codes while the MCU's logic disturbs the shared supply.
 
-The macro is not signed off yet: `signoff run signoff/adc.toml` ends SIGNOFF OPEN, because the real-number model, the assignment search, the logic's OpenROAD flow and the datasheet are still to come. Every analog block is drawn as transistors and the whole macro converts in ngspice at every corner, with the SAR logic co-simulated from its RTL. One side's DAC array is drawn in Magic, signed off extracted on its own (signoff/dac_array.toml, SIGNOFF PASS), and its extraction stands in both sides of the macro in every macro bench; the other blocks are schematics with estimated wire loads.
+The macro is not signed off yet: `signoff run signoff/adc.toml` ends SIGNOFF OPEN, because the real-number model, the assignment search, the logic's OpenROAD flow and the datasheet are still to come; the sign-off's simulation cost is also over its bars (292.6 CPU-minutes against 250, and 71 minutes of CI on 8 cores against 45). Every analog block is drawn as transistors and the whole macro converts in ngspice at every corner, with the SAR logic co-simulated from its RTL. One side's DAC array is drawn in Magic, signed off extracted on its own (signoff/dac_array.toml, SIGNOFF PASS), and its extraction stands in both sides of the macro in every macro bench; the other blocks are schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -23,23 +23,24 @@ The macro is not signed off yet: `signoff run signoff/adc.toml` ends SIGNOFF OPE
 
 ## Results
 
-The figures below come from the schematic: every analog block as transistors with estimated wire loads, and the logic co-simulated from its RTL. They were read from the run of .ci/run on a clean clone of commit 5322529 (empty HOME, CI=true) that started at 22:48 on 2026-12-23. In that run the block configurations and the drawn array each ended SIGNOFF PASS; the macro's configuration had finished the benches below and was still running its power, noise and aggressor benches when this table was written, so those rows give the earlier runs named beside them.
+The figures below were read from the run of .ci/run on a clean clone of commit ab01c0e (empty HOME) that started at 05:43 UTC on 2026-12-24 and ended with exit 0 after 71 minutes. Every macro bench in it simulated the drawn array's extraction in both sides, with the other analog blocks as schematics with estimated wire loads and the logic co-simulated from its RTL ("extracted array" below); the block configurations simulate schematics. In that run comparator, sampling, timer and dac_array each ended SIGNOFF PASS, and adc ended SIGNOFF OPEN with only the rows of the model and the flow open.
 
 | Row of the specification | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| function: DC codes in both ranges after a scrambled map, error beyond the 4% gain allowance | at most 2 LSB | 0 LSB | every corner | schematic, clean run |
-| function_typical: a 125 kHz sine sampled at 1 MS/s | at most 2 LSB | 0 LSB | tt | schematic, clean run |
-| startup: first two conversions after the supplies ramp from zero | at most 2 LSB | 0 LSB | every corner | schematic, clean run |
-| conversion_time: sample edge (CLK pin) to DONE, worst of 16 | at most 700 ns | 244.9 ns | tt, mismatch sample 1 | schematic, clean run |
-| dc_linearity: 16 DC inputs, distance from the end-point line | at most 2 LSB | 0.67 LSB | ss_cold | schematic, clean run |
-| dc_linearity_mismatch: the same with kit mismatch | at most 2 LSB | 0.80 LSB | tt, worst of 3 samples | schematic, clean run |
-| gain_error | at most 4% | 1.69% | ff_hot | schematic, clean run |
-| supply_ripple: 30 mVpp at 5 MHz and the aggressor, distance from quiet codes | at most 1 LSB | 0 LSB | every corner, both ranges | schematic, clean run |
-| comparator_noise: estimate from .noise on the preamp, latch noise left out | at most 0.45 LSB rms (stretch 0.3) | 0.202 LSB rms at tt, 0.246 at ff_hot | block configuration, five corners | schematic, signoff/comparator.toml |
-| power at 1.8 V and 1 MS/s, reference and ladders included, logic as kit cells | at most 600 uW | 102.9 uW at ss_cold; tt not finished | ss_cold | schematic, a run of the power bench with chgtol 1e-12 |
-| power_codes (the project's own row): the power bench's conversion with the synthesised logic as kit cells | at most 2 LSB | 0 LSB (702 for ideal 700, 177.9 ns) | ss_cold | the same run |
-| logic_bench and logic_reset: Icarus testbench around a behavioural array, reset test | 0 failures, 0 unknown outputs | not finished in the clean run | no corner | RTL |
-| array_settling (signoff/dac_array.toml) | at most 0.25 LSB | 0.052 LSB | ss_cold | extracted layout, SIGNOFF PASS |
+| function: DC codes in both ranges after a scrambled map, error beyond the 4% gain allowance | at most 2 LSB | 0 LSB | tt, ss_cold, ff_hot | extracted array |
+| function_typical: a 125 kHz sine sampled at 1 MS/s | at most 2 LSB | 0 LSB | tt | extracted array |
+| startup: first two conversions after the supplies ramp from zero | at most 2 LSB | 0 LSB | tt, ss_cold, ff_hot | extracted array |
+| conversion_time: sample edge (CLK pin) to DONE, worst of 16 | at most 700 ns | 241.0 ns (243.6 ns in mismatch sample 2) | tt | extracted array |
+| dc_linearity: 16 DC inputs, distance from the end-point line | at most 2 LSB | 1.27 LSB (tt 0.47, ff_hot 0.40) | ss_cold | extracted array |
+| dc_linearity_mismatch: the same with kit mismatch | at most 2 LSB | 0.93 LSB (0.47 and 0.49 in the other two) | tt, worst of 3 samples | extracted array |
+| gain_error | at most 4% | 1.90% (tt 1.48%, ss_cold 1.16%) | ff_hot | extracted array |
+| supply_ripple: 30 mVpp at 5 MHz and the aggressor, distance from quiet codes | at most 1 LSB | 1 LSB at ss_cold in both ranges, met at the limit; 0 LSB at tt and ff_hot | tt, ss_cold, ff_hot, both ranges | extracted array |
+| aggressor strength (the project's own rows): peak and rms supply current, VDD and VSS bounce | at least 0.3 mA, 0.043 mA, 0.99 mV, 1.03 mV | 1.30 mA, 0.056 mA, 1.85 mV, 2.01 mV | tt | extracted array, the macro held in reset while the aggressor switches |
+| comparator_noise: estimate from .noise on the preamp, latch noise left out | at most 0.45 LSB rms (stretch 0.3) | 0.246 LSB rms (tt 0.202, ss_cold 0.173) | ff_hot | schematic |
+| power at 1.8 V and 1 MS/s, reference and ladders included, logic as kit cells | at most 600 uW | 138.8 uW (74.9 uW from VDD, 63.9 uW from the reference) | tt | extracted array, logic as 2,063 kit cells |
+| power_codes (the project's own row): the power bench's conversion with the synthesised logic as kit cells | at most 2 LSB | 0 LSB (701 for ideal 700, DONE after 216.5 ns) | tt | the same run |
+| logic_bench and logic_reset: Icarus testbench around a behavioural array, reset test | 0 failures, 0 unknown outputs | 0 failures, 0 unknown outputs | no corner | RTL |
+| array_settling (signoff/dac_array.toml) | at most 0.25 LSB | 0.017 LSB | ss_cold | extracted layout, SIGNOFF PASS with zero DRC errors and an LVS match |
 | inl_reassigned, sndr_range0, sndr_range1, model_agreement | see the specification | not built yet | | model |
 | flow_routing, flow_setup_slack, flow_hold_slack | see the specification | not built yet | | flow |
 
@@ -65,6 +66,7 @@ Two commands do all the set-up on a fresh machine:
 | `make reference` | the dc bench at tt with the sign-off's simulator settings and with tight reference settings, codes side by side |
 | `make crossings` | every block bench and the single bench at the crossings of the supply, temperature and passive ranges |
 | `make layout` | the DAC array's layout, painted by layout/dac_array.tcl into build/layout/ |
+| `make cpu-time RUN="..."` | doc/cpu_time.rst from the ngspice logs of the last `make signoff`, RUN naming that run |
 | `make extraction` | the drawn array's extraction as the macro's benches simulate it (flow/lump_couplings.tcl) |
 
 ## Pins
@@ -110,8 +112,8 @@ The pending list, signoff/pending, names every row that is not met and every par
 
 - The real-number model, the assignment search, the MCU's calibration procedure, the logic's OpenROAD flow and the datasheet are not built yet.
 - The macro's benches simulate the drawn array's extraction with its couplings under 1 fF between two driven lines moved to ground at both ends (383 of 2,064 fF, none of the top plate's), which costs a third less CPU time than every coupling kept and gave the same code and conversion time on the single bench (signoff/macro.toml). The block benches of signoff/sampling.toml still use the schematic array, whose top-plate estimate now follows the extraction (32 fF).
-- A scan-in of the map costs about seven conversions of simulation time, over the two planned: every edge at the pins costs the whole macro about 50 time points.
-- The whole sign-off is over its CPU budget of 250 minutes (doc/cpu_time.rst).
+- A scan-in of the map costs about seven conversions of simulation time in the TEST bench and ten in the convert bench of the clean run, over the two planned: every edge at the pins costs the whole macro about 50 time points.
+- The whole sign-off took 292.6 CPU-minutes of ngspice in the clean run named under Results, over its budget of 250, and .ci/run took 71 minutes on 8 cores, over its 45 (doc/cpu_time.rst; doc/failures/61-sign-off-cpu-budget.rst records the cuts tried). The power bench, which runs the logic as kit cells, starts last because signoff starts the macro's runs in the order of the specification rows, and alone ran for 34 minutes at the end.
 - At the crossing of ss transistors with low resistors and capacitors the timeout is 21.9 ns, under its 25 ns bound (doc/crossings.rst).
 
 doc/cpu_time.rst gives the CPU time of the last whole sign-off run, doc/simulation_settings.rst the simulator settings and the runs that chose them, doc/crossings.rst the runs at the crossings of the ranges, and doc/failures/ the design failures met so far, each with its cause and fix.
