@@ -61,8 +61,7 @@ build/extracted/dac_array_lumped.spice: build/layout/dac_array.gds flow/lump_cou
 	tclsh flow/lump_couplings.tcl build/extracted/dac_array.spice $@ 1 VSS TOP
 
 # each unit's extracted capacitance to the top plate and its ratio to the mean
-unit-caps: layout
-	signoff extract signoff/dac_array.toml dac_array
+unit-caps: extraction
 	tclsh layout/unit_caps.tcl > build/layout/unit_caps.txt
 	@tail -n 5 build/layout/unit_caps.txt
 
@@ -105,7 +104,7 @@ test: all
 # the machine: runs that outnumber the cores inflate each other's CPU time.
 CORES ?= $(shell nproc)
 MACRO_CORES = $(shell c=$$(( $(CORES) - 2 )); [ $$c -ge 1 ] && echo $$c || echo 1)
-BLOCKS = $(filter-out adc adc.limits dac_array.limits corners macro,$(basename $(notdir $(wildcard signoff/*.toml))))
+BLOCKS = $(filter-out adc adc.limits dac_array.limits corners macro macro_spice,$(basename $(notdir $(wildcard signoff/*.toml))))
 signoff: all
 	@mkdir -p build
 	@status=0; \

@@ -46,11 +46,8 @@ foreach line $lines {
         exit 1
     }
     lassign $fields name a b value
-    if {$b eq $ground || ($a ne $ground && [string compare $a $b] > 0)} {
-        set pair [list $a $b]
-    } else {
-        set pair [list $b $a]
-    }
+    # one key a pair of nets: the two names in falling order, GROUND always second
+    set pair [lsort -decreasing [list $a $b]]
     if {[lindex $pair 0] eq $ground} {
         set pair [lreverse $pair]
     }
