@@ -91,7 +91,7 @@ After the macro gained its damped supply decap and its unit lines lost their lin
 entered the macro's benches after it). The reference run (2,172 CPU-seconds) and the adopted
 settings (875 CPU-seconds) read the same sixteen codes as before, 33 to 992, and their
 conversion times, 239.3 to 241.2 ns and 239.0 to 241.1 ns, differ by at most 1.2 ns (0.5%).
-A run by hand of a deck that signoff had written, with signoff's start-up file
+A run of a deck that signoff had written, straight through ngspice with signoff's start-up file
 (SPICE_USERINIT_DIR), took the same number of iterations as the run through signoff, to the
 last one (single at tt, twice: 18,043 and 18,174). Without that file, which holds xtrtol 2
-and the largest step, a run by hand is not comparable.
+and the largest step, a run straight through ngspice is not comparable.

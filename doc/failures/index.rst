@@ -61,3 +61,4 @@ Each note below is a failure met while building the macro, with its cause and fi
    59-top-plate-attenuation
    60-supply-ringing-cost
    61-sign-off-cpu-budget
+   62-cpu-report-fault-logs

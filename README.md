@@ -44,7 +44,7 @@ The figures below were read from the run of .ci/run on a clean clone of commit a
 | inl_reassigned, sndr_range0, sndr_range1, model_agreement | see the specification | not built yet | | model |
 | flow_routing, flow_setup_slack, flow_hold_slack | see the specification | not built yet | | flow |
 
-The block budgets (switch, clock, DAC and ladder settling, preamp, latch, bias, timer, unit mismatch) have their own rows in signoff/sampling.toml, signoff/comparator.toml and signoff/timer.toml, met at tt, ss_cold, ff_hot, ss_hot and ff_cold; doc/crossings.rst gives the runs at four more crossings. The unit capacitance sigma from kit mismatch is 0.095% and 0.081% for two seeds (128 units, dac_unit_sigma). The drawn array's units have a mean capacitance to the top plate of 56.56 fF, their ratios to the mean run from 0.99938 to 1.00057, and the largest systematic spread, edge against centre, is -0.034% (``make unit-caps`` on the layout of commit ab01c0e, extracted layout).
+The block budgets (switch, clock, DAC and ladder settling, preamp, latch, bias, timer, unit mismatch) have their own rows in signoff/sampling.toml, signoff/comparator.toml and signoff/timer.toml, met at tt, ss_cold, ff_hot, ss_hot and ff_cold; doc/crossings.rst gives the runs at four more crossings. The unit capacitance sigma from kit mismatch is 0.095% and 0.081% for two seeds (128 units, dac_unit_sigma, schematic, in the clean run named under Results); the block rows were met there too. The drawn array's units have a mean capacitance to the top plate of 56.56 fF, their ratios to the mean run from 0.99938 to 1.00057, and the largest systematic spread, edge against centre, is -0.034% (``make unit-caps`` on the layout of commit ab01c0e, extracted layout).
 
 ## Getting started
 
