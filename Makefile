@@ -77,11 +77,15 @@ test-mode: all
 	signoff sim signoff/adc.toml test_mode_p test_mode_n -j 2 --corner tt --at vd=$(OFFSET)
 
 # the dc bench at tt with the sign-off settings and with the reference settings, codes side by side
+# The sign-off side exits non-zero while the dc bench's model_agreement row has no model to
+# read; its run still counts only if it printed all sixteen codes.
 reference: all
 	signoff sim signoff/reference/adc_reference.toml dc --corner tt --samples 0
-	signoff sim signoff/adc.toml dc --corner tt --samples 0
+	-signoff sim signoff/adc.toml dc --corner tt --samples 0
 	@for config in adc_reference adc; do \
-	  echo "== $$config"; grep '^codes: sample' build/signoff/$$config.sim.dc/spec/dc/tt/post.log; \
+	  log=build/signoff/$$config.sim.dc/spec/dc/tt/post.log; \
+	  echo "== $$config"; grep '^codes: sample' $$log; \
+	  [ "$$(grep -c '^codes: sample' $$log)" -eq 16 ] || { echo "reference: $$config printed no sixteen codes"; exit 1; }; \
 	done
 
 # every block bench and the macro's single bench at the crossings of the ranges, outside CI

@@ -95,3 +95,13 @@ A run of a deck that signoff had written, straight through ngspice with signoff'
 (SPICE_USERINIT_DIR), took the same number of iterations as the run through signoff, to the
 last one (single at tt, twice: 18,043 and 18,174). Without that file, which holds xtrtol 2
 and the largest step, a run straight through ngspice is not comparable.
+
+On the extracted array, ``make reference`` was run again on 2026-12-24 on commit c0233d4,
+whose netlists are those of the clean run of .ci/run on ab01c0e (both sides' drawn array from
+its extraction, with the lumped couplings). The reference run (2,148 CPU-seconds) and the
+adopted settings (800 CPU-seconds, run after it, each alone on the machine) read the same sixteen codes,
+33 to 992, and their conversion times, 239.2 to 241.2 ns and 239.1 to 241.0 ns, differ by at
+most 0.3 ns (0.13%). The adopted run's codes and times were those of the clean run's dc bench
+at tt, to the last digit. The sign-off side of the target exits non-zero while the dc bench's
+model_agreement row has no model to read, so the target now checks that each side printed
+its sixteen codes instead of stopping there.
