@@ -50,6 +50,9 @@ high. The macro's benches hold 271.3 minutes (dc 86.9, ripple 99.8, convert 44.1
 23.5, stream 8.4, startup 8.2), the block configurations 21.2. The gap is 43 CPU-minutes, 15%
 of the run. The power bench started last, as signoff starts the macro's runs in the order of
 the specification rows, and ran alone for 34 minutes at the end with 16 GB resident.
+A second clean run of .ci/run, on commit 637de77 (started at 07:50 UTC on 2026-12-24, exit 0,
+the same figures to the last digit), took 281.0 CPU-minutes and 74 minutes: the CPU time of
+the same runs moves by about 4% with what shares the cores.
 
 What would still close the gap was not found here: each conversion would have to cost about
 46 CPU-seconds with nothing else changed, and what is left is the comparator's regeneration
