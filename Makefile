@@ -9,9 +9,9 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists logic synth extraction convert test-mode reference crossings unit-caps test signoff cpu-time clean
+.PHONY: all netlists logic model synth extraction convert test-mode reference crossings unit-caps model-bench flow test signoff cpu-time plots clean
 
-all: netlists logic synth layout extraction
+all: netlists logic model synth layout extraction
 
 # leaf cells
 netlists: $(NETLISTS)
@@ -33,6 +33,14 @@ build/logic/andante_logic_cosim.vvp: $(RTL) rtl/cosim/andante_logic_cosim.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -s andante_logic_cosim -o $@ $(RTL) rtl/cosim/andante_logic_cosim.sv
 
+# the real-number model around the same RTL, built by Verilator for the model bench
+MODEL := model/andante_side.sv model/andante_comparator.sv model/andante_timer.sv model/andante_model.sv model/model_bench.sv
+model: build/model/obj/Vmodel_bench
+
+build/model/obj/Vmodel_bench: $(RTL) $(MODEL)
+	@mkdir -p build/model
+	verilator --binary --timing -O3 -j 2 -Wall -Wno-fatal --top-module model_bench -Mdir build/model/obj $(RTL) $(MODEL) > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
+	@test -x $@
 
 # synthesised logic as kit cells
 synth: build/synth/andante_logic.spice
@@ -77,11 +85,9 @@ test-mode: all
 	signoff sim signoff/adc.toml test_mode_p test_mode_n -j 2 --corner tt --at vd=$(OFFSET)
 
 # the dc bench at tt with the sign-off settings and with the reference settings, codes side by side
-# The sign-off side exits non-zero while the dc bench's model_agreement row has no model to
-# read; its run still counts only if it printed all sixteen codes.
 reference: all
 	signoff sim signoff/reference/adc_reference.toml dc --corner tt --samples 0
-	-signoff sim signoff/adc.toml dc --corner tt --samples 0
+	signoff sim signoff/adc.toml dc --corner tt --samples 0
 	@for config in adc_reference adc; do \
 	  log=build/signoff/$$config.sim.dc/spec/dc/tt/post.log; \
 	  echo "== $$config"; grep '^codes: sample' $$log; \
@@ -99,6 +105,16 @@ crossings: all
 	signoff sim signoff/crossings/macro.toml single -j 4 --at vd=0.3,-0.7,1.18 --out build/crossings/macro || status=1; \
 	exit $$status
 
+# the model bench at one corner, block simulations and 20 array draws: make model-bench CORNER=tt
+CORNER ?= tt
+model-bench: all
+	signoff sim signoff/adc.toml model --corner $(CORNER)
+
+# the logic through the stock OpenROAD flow and its timing at the slow and fast corners,
+# in build/flow
+flow:
+	tclsh flow/flow.tcl
+
 # the project's own tests
 test: all
 	tclsh tests/run.tcl
@@ -108,7 +124,7 @@ test: all
 # the machine: runs that outnumber the cores inflate each other's CPU time.
 CORES ?= $(shell nproc)
 MACRO_CORES = $(shell c=$$(( $(CORES) - 2 )); [ $$c -ge 1 ] && echo $$c || echo 1)
-BLOCKS = $(filter-out adc adc.limits dac_array.limits corners macro macro_spice,$(basename $(notdir $(wildcard signoff/*.toml))))
+BLOCKS = $(filter-out adc adc.limits dac_array.limits corners macro macro_spice logic model,$(basename $(notdir $(wildcard signoff/*.toml))))
 signoff: all
 	@mkdir -p build
 	@status=0; \
@@ -127,6 +143,16 @@ signoff: all
 RUN ?= the last whole sign-off run in build/signoff
 cpu-time:
 	tclsh flow/cpu_times.tcl build/signoff doc/cpu_time.rst "$(RUN)"
+
+# the datasheet's plots, from a model bench run at tt and the sign-off's runs, each named:
+# make plots MODEL=... MODEL_NOTE="..." SIGNOFF_RUN=build/signoff/adc POWER=... CORNERS_NOTE="..."
+MODEL ?= build/signoff/adc/spec/model/tt/draws
+SIGNOFF_RUN ?= build/signoff/adc
+POWER ?= build/power_corners
+plots:
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
+	python3 doc/plots.py --model $(MODEL) --model-note "$(MODEL_NOTE)" --signoff $(SIGNOFF_RUN) \
+	  --power $(POWER) --corners-note "$(CORNERS_NOTE)"
 
 clean:
 	rm -rf build

@@ -62,3 +62,6 @@ Each note below is a failure met while building the macro, with its cause and fi
    60-supply-ringing-cost
    61-sign-off-cpu-budget
    62-cpu-report-fault-logs
+   63-model-reset-without-edge
+   64-model-weights-reference-drift
+   65-flow-setup-slow-corner

@@ -44,9 +44,15 @@ record "co-simulation view compiles" [expr {![catch {
         rtl/andante_logic.sv rtl/cosim/andante_logic_cosim.sv
 } message]}]
 
-# Compile the RTL with the testbench
-puts "compiling rtl/andante_logic.sv with tests/logic/tb_andante_logic.sv"
-set sources [concat [lsort [glob rtl/*.sv]] [list tests/logic/tb_andante_logic.sv]]
+# Compile the RTL with the model's array, comparator and timer, and the testbench
+set model {}
+foreach path [lsort [glob model/*.sv]] {
+    if {[file tail $path] ne "model_bench.sv"} {
+        lappend model $path
+    }
+}
+puts "compiling rtl/andante_logic.sv with [join $model {, }] and tests/logic/tb_andante_logic.sv"
+set sources [concat [lsort [glob rtl/*.sv]] $model [list tests/logic/tb_andante_logic.sv]]
 if {[catch {exec iverilog -g2012 -s tb_andante_logic -o [file join $build tb_andante_logic.vvp] {*}$sources} message]} {
     puts $message
     record "testbench compiles" 0

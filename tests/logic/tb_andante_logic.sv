@@ -1,4 +1,4 @@
-// Testbench of the SAR logic
+// Testbench of the SAR logic in the real-number model
 
 `timescale 1ns/1ps
 
@@ -6,94 +6,66 @@ module tb_andante_logic;
 
     localparam int UNITS = 63;
     localparam int CHAIN = 378;
+    localparam real LSB = 1.2 / 512.0;
+    localparam real COMMON = 0.6;
+    localparam real UNIT_FF = 56.0;
+    localparam real TIE = 1.0e-9;
 
-    // Voltages in LSB of 2.34375 mV, so that every DAC step is an exact binary fraction
-    localparam real VREF = 512.0;
-    localparam real COMMON = 256.0;
-    // A tie reads as DEC = 1, as the floor of the ideal code does
-    localparam real TIE_OFFSET = 1.0 / 1024.0;
-
-    // Timer of the testbench
-    localparam real TRACK_NS = 250.0;
-    localparam real SETTLE_NS = 20.0;
-    localparam real DECIDE_NS = 3.0;
-    localparam real TIMEOUT_NS = 30.0;
-
+    real  vinp = COMMON;
+    real  vinn = COMMON;
+    logic CLK;
     logic RST_N;
-    logic TRACK;
-    logic READY;
-    logic FORCE;
-    logic DEC;
     logic RANGE;
     logic TEST;
+    logic [1:0] DELAY;
     logic SCAN_CLK;
     logic SCAN_EN;
     logic SCAN_IN;
-    logic CKC = 1'b0;
-    logic [62:0] UNIT_P;
-    logic [62:0] UNIT_N;
-    logic [3:0] TAP_P;
-    logic [3:0] TAP_N;
-    logic DONE;
     logic [9:0] DOUT;
+    logic DONE;
     logic SCAN_OUT;
 
-    andante_logic dut (
-        .RST_N(RST_N), .TRACK(TRACK), .READY(READY), .FORCE(FORCE), .DEC(DEC),
-        .RANGE(RANGE), .TEST(TEST), .SCAN_CLK(SCAN_CLK), .SCAN_EN(SCAN_EN), .SCAN_IN(SCAN_IN),
-        .UNIT_P(UNIT_P), .UNIT_N(UNIT_N), .TAP_P(TAP_P), .TAP_N(TAP_N),
-        .DONE(DONE), .DOUT(DOUT), .SCAN_OUT(SCAN_OUT)
+    andante_model dut (
+        .VINP(vinp), .VINN(vinn), .CLK(CLK), .RST_N(RST_N), .RANGE(RANGE), .TEST(TEST),
+        .DELAY(DELAY), .SCAN_CLK(SCAN_CLK), .SCAN_EN(SCAN_EN), .SCAN_IN(SCAN_IN),
+        .DOUT(DOUT), .DONE(DONE), .SCAN_OUT(SCAN_OUT)
     );
-
-    // Analog side
-    real weight_p [0:62];
-    real weight_n [0:62];
-    real sampled_p [0:62];
-    real sampled_n [0:62];
-    real sampled_ladder_p;
-    real sampled_ladder_n;
-    real input_p;
-    real input_n;
-    real dither;
 
     int passed = 0;
     int failed = 0;
     int unknown_outputs = 0;
+    int forced_steps = 0;
+    int line_moves = 0;
+    bit watch_lines = 1'b0;
     string misses [$];
 
-    // a low line puts the unit's bottom plate at VREFP, through the unit's own inverter
-    function automatic real bottom(input logic line);
-        return line ? 0.0 : VREF;
-    endfunction
+    // count the timer's forced steps and any unit line that moves while watched
+    always @(posedge dut.force_step)
+        forced_steps++;
 
-    function automatic real ladder_p();
-        return VREF * (TAP_P + 1) / 16.0;
-    endfunction
+    always @(dut.unit_p or dut.unit_n)
+        if (watch_lines)
+            line_moves++;
 
-    function automatic real ladder_n();
-        return VREF * TAP_N / 16.0;
-    endfunction
-
-    task automatic sample_bottoms();
+    // Array of equal units with no parasitic, so that one unit moves a side by 8 LSB exactly
+    task automatic ideal_array();
         for (int unit = 0; unit < UNITS; unit++) begin
-            sampled_p[unit] = bottom(UNIT_P[unit]);
-            sampled_n[unit] = bottom(UNIT_N[unit]);
+            dut.side_p.capacitance[unit] = UNIT_FF;
+            dut.side_n.capacitance[unit] = UNIT_FF;
         end
-        sampled_ladder_p = ladder_p();
-        sampled_ladder_n = ladder_n();
+        for (int code = 0; code < 16; code++) begin
+            dut.side_p.ladder_charge[code] = UNIT_FF * 1.2 * code / 16.0;
+            dut.side_n.ladder_charge[code] = UNIT_FF * 1.2 * code / 16.0;
+        end
+        dut.side_p.ladder_capacitance = UNIT_FF;
+        dut.side_n.ladder_capacitance = UNIT_FF;
+        dut.side_p.parasitic = 0.0;
+        dut.side_n.parasitic = 0.0;
+        dut.side_p.vref = 1.2;
+        dut.side_n.vref = 1.2;
+        dut.comparator.noise = 0.0;
+        dut.comparator.offset = 0.0;
     endtask
-
-    function automatic real top_difference();
-        real top_p;
-        real top_n;
-        top_p = input_p + (ladder_p() - sampled_ladder_p) / 64.0;
-        top_n = input_n + (ladder_n() - sampled_ladder_n) / 64.0;
-        for (int unit = 0; unit < UNITS; unit++) begin
-            top_p += weight_p[unit] * (bottom(UNIT_P[unit]) - sampled_p[unit]) / 64.0;
-            top_n += weight_n[unit] * (bottom(UNIT_N[unit]) - sampled_n[unit]) / 64.0;
-        end
-        return top_p - top_n;
-    endfunction
 
     // Bookkeeping
     task automatic check(input string name, input bit good);
@@ -110,7 +82,7 @@ module tb_andante_logic;
     function automatic int count_unknown();
         int count = 0;
         logic [138:0] outputs;
-        outputs = {UNIT_P, UNIT_N, TAP_P, TAP_N, DONE, DOUT, SCAN_OUT};
+        outputs = {dut.unit_p, dut.unit_n, dut.tap_p, dut.tap_n, DONE, DOUT, SCAN_OUT};
         for (int index = 0; index < 139; index++)
             if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1)
                 count++;
@@ -166,168 +138,139 @@ module tb_andante_logic;
         return map;
     endfunction
 
-    // Scan a map in, returning what came out and how often a line moved
+    // Scan a map in through the pins, returning what came out and how often a line moved
     task automatic scan(input logic [CHAIN-1:0] map, output logic [CHAIN-1:0] shifted_out, output int moved);
-        logic [62:0] held_p;
-        logic [62:0] held_n;
-        moved = 0;
         SCAN_EN = 1'b1;
         #5;
-        held_p = UNIT_P;
-        held_n = UNIT_N;
         // P bottom plates at VREFP (low lines), N bottom plates at VREFN (high lines)
-        if (held_p !== {63{1'b0}} || held_n !== {63{1'b1}})
-            moved++;
+        moved = (dut.unit_p !== {63{1'b0}} || dut.unit_n !== {63{1'b1}}) ? 1 : 0;
+        line_moves = 0;
+        watch_lines = 1'b1;
         for (int index = CHAIN - 1; index >= 0; index--) begin
             SCAN_IN = map[index];
             shifted_out[index] = SCAN_OUT;
-            #5 SCAN_CLK = 1'b1;
-            #1;
-            if (UNIT_P !== held_p || UNIT_N !== held_n)
-                moved++;
-            #4 SCAN_CLK = 1'b0;
-            #1;
-            if (UNIT_P !== held_p || UNIT_N !== held_n)
-                moved++;
+            #2.5 SCAN_CLK = 1'b1;
+            #2.5 SCAN_CLK = 1'b0;
         end
+        watch_lines = 1'b0;
+        moved += line_moves;
         #5 SCAN_EN = 1'b0;
         #5;
     endtask
 
-    // One conversion with the testbench acting as timer and comparator
-    task automatic convert(input real difference, input bit range, input bit test, input int forced, output int code, output int steps);
-        int trial;
+    // One conversion through the pins: 250 ns of tracking, then up to 740 ns for the decisions
+    task automatic convert(input real difference, input bit range, input bit test, output int code, output int steps);
         RANGE = range;
         TEST = test;
-        input_p = COMMON + difference / 2.0;
-        input_n = COMMON - difference / 2.0;
-        TRACK = 1'b1;
-        #(TRACK_NS);
-        sample_bottoms();
-        TRACK = 1'b0;
-        trial = 0;
-        while (DONE !== 1'b1 && trial < 14) begin
-            #(SETTLE_NS);
-            if (DONE === 1'b1)
-                break;
-            CKC = 1'b1;
-            if (trial == forced) begin
-                #(TIMEOUT_NS) FORCE = 1'b1;
-                #1 CKC = 1'b0;
-                #2 FORCE = 1'b0;
-            end else begin
-                #(DECIDE_NS - 0.5) DEC = (top_difference() + dither + TIE_OFFSET) > 0.0;
-                #0.5 READY = 1'b1;
-                #1 CKC = 1'b0;
-                #1 READY = 1'b0;
-            end
-            trial++;
-        end
+        vinp = COMMON + difference / 2.0;
+        vinn = COMMON - difference / 2.0;
+        CLK = 1'b1;
+        #250 CLK = 1'b0;
+        fork
+            wait (DONE === 1'b1);
+            #740;
+        join_any
+        disable fork;
         #5;
         code = DOUT;
-        steps = trial;
+        steps = dut.logic_core.step;
+        if (DONE !== 1'b1)
+            code = -1;
     endtask
 
-    // Reference SAR on the ideal array, for the expected code of a forced trial
-    function automatic int reference_code(input real difference, input bit range, input int forced);
+    // Reference SAR on the ideal array: a tie is forced by the timer and keeps the held decision
+    task automatic reference_code(input real difference, input bit range, inout logic decision, output int ties, output int result);
         int code;
         int first;
         int origin;
-        logic decision;
-        decision = 1'b0;
+        real residue;
         first = range ? 8 : 9;
         origin = range ? 768 : 512;
         code = origin;
+        ties = 0;
         for (int bit_index = first; bit_index >= 0; bit_index--) begin
             code = code | (1 << bit_index);
-            if (first - bit_index != forced)
-                decision = (difference - (code - origin) + TIE_OFFSET) > 0.0;
+            residue = difference - (code - origin) * LSB;
+            if (residue > TIE || residue < -TIE)
+                decision = residue > 0.0;
+            else
+                ties++;
             if (!decision)
                 code = code & ~(1 << bit_index);
         end
-        return range ? 256 + (code & 511) : code;
-    endfunction
+        result = range ? 256 + (code & 511) : code;
+    endtask
 
-    function automatic int ideal_code(input real difference);
-        return $rtoi($floor(512.0 + difference));
-    endfunction
-
-    task automatic expect_code(input string name, input real difference, input bit range);
+    task automatic expect_code(input string name, input real lsbs, input bit range);
         int code;
         int steps;
         int wanted;
-        convert(difference, range, 1'b0, -1, code, steps);
-        wanted = ideal_code(difference);
-        check($sformatf("%s range %0d input %0.3f LSB reads %0d (got %0d, %0d steps)", name, range, difference, wanted, code, steps),
+        convert(lsbs * LSB, range, 1'b0, code, steps);
+        wanted = $rtoi($floor(512.0 + lsbs));
+        check($sformatf("%s range %0d input %0.3f LSB reads %0d (got %0d, %0d steps)", name, range, lsbs, wanted, code, steps),
               code == wanted && steps == (range ? 9 : 10));
     endtask
 
     task automatic sweep(input string name);
         real points_0 [0:15];
         real points_1 [0:11];
-        points_0 = '{-511.5, -510.5, -300.25, -128.5, -16.5, -1.5, -0.5, 0.0, 0.5, 1.5, 8.0, 77.75, 255.5, 256.5, 510.5, 511.5};
-        points_1 = '{-255.5, -254.5, -100.5, -8.5, -0.5, 0.0, 0.5, 7.5, 64.25, 200.5, 254.5, 255.5};
+        points_0 = '{-511.5, -510.5, -300.25, -128.5, -16.5, -1.5, -0.5, 0.25, 0.5, 1.5, 8.5, 77.75, 255.5, 256.5, 510.5, 511.5};
+        points_1 = '{-255.5, -254.5, -100.5, -8.5, -0.5, 0.25, 0.5, 7.5, 64.25, 200.5, 254.5, 255.5};
         foreach (points_0[index])
             expect_code(name, points_0[index], 1'b0);
         foreach (points_1[index])
             expect_code(name, points_1[index], 1'b1);
     endtask
 
-    // Mean code of dithered TEST conversions with shorted inputs
-    task automatic mean_test_code(output real mean);
+    // Mean TEST code over an input swept uniformly over 2 LSB, as the calibration does
+    task automatic swept_reading(output real mean);
         int code;
         int steps;
         int total;
         total = 0;
         for (int index = 0; index < 64; index++) begin
-            dither = -0.5 + (index + 0.5) / 64.0;
-            convert(0.0, 1'b1, 1'b1, -1, code, steps);
+            convert((-1.0 + (index + 0.5) / 32.0) * LSB, 1'b1, 1'b1, code, steps);
             total += code;
         end
-        dither = 0.0;
         mean = total / 64.0;
     endtask
 
+    // A unit's weight against reference unit 0 of its side, each in its own test map
     task automatic measure_weight(input string name, input bit n_side, input int unit, input real planted);
-        logic [CHAIN-1:0] map;
         logic [CHAIN-1:0] ignored;
         int moved;
-        real baseline;
+        real reference;
         real tested;
         real error;
-        map = with_entry(reset_map(), n_side, unit, 3'd6);
-        scan(map, ignored, moved);
-        mean_test_code(baseline);
-        scan(with_entry(map, n_side, unit, 3'd7), ignored, moved);
-        mean_test_code(tested);
-        error = (tested - baseline) / 8.0 - 1.0;
-        $display("  %s unit %0d: baseline %0.4f, tested %0.4f, weight error %0.4f (planted %0.4f)",
-                 n_side ? "N" : "P", unit, baseline, tested, error, planted);
-        check($sformatf("%s recovers %0.3f on %s unit %0d (got %0.4f)", name, planted, n_side ? "N" : "P", unit, error),
-              error > planted - 0.003 && error < planted + 0.003);
+        scan(with_entry(reset_map(), n_side, 0, 3'd7), ignored, moved);
+        swept_reading(reference);
+        scan(with_entry(reset_map(), n_side, unit, 3'd7), ignored, moved);
+        swept_reading(tested);
+        error = tested - reference;
+        $display("  %s unit %0d: reference %0.4f, tested %0.4f, weight error %0.4f LSB (planted %0.4f)",
+                 n_side ? "N" : "P", unit, reference, tested, error, planted);
+        check($sformatf("%s recovers %0.3f LSB on %s unit %0d (got %0.4f)", name, planted, n_side ? "N" : "P", unit, error),
+              error > planted - 0.02 && error < planted + 0.02);
     endtask
 
     initial begin
         logic [CHAIN-1:0] map;
         logic [CHAIN-1:0] readback;
+        logic decision;
         int moved;
         int code;
         int steps;
-        int forced_trials [0:2];
+        int ties;
+        int wanted;
+        int forced_before;
+        real transitions [0:3];
 
-        forced_trials = '{0, 3, 9};
-        for (int unit = 0; unit < UNITS; unit++) begin
-            weight_p[unit] = 1.0;
-            weight_n[unit] = 1.0;
-        end
-        dither = 0.0;
-        input_p = COMMON;
-        input_n = COMMON;
+        transitions = '{0.0, 64.0, -77.0, 100.0};
+        ideal_array();
 
         // Reset from power-up, every input defined
         $display("reset");
-        #1;
-        {RST_N, TRACK, READY, FORCE, DEC, RANGE, TEST, SCAN_CLK, SCAN_EN, SCAN_IN} = 10'b0100000000;
+        {CLK, RST_N, RANGE, TEST, DELAY, SCAN_CLK, SCAN_EN, SCAN_IN} = 9'b000000000;
         #20;
         unknown_outputs = count_unknown();
         #20 RST_N = 1'b1;
@@ -337,7 +280,7 @@ module tb_andante_logic;
         check("no unknown output after reset", unknown_outputs == 0);
         check("reset leaves DONE low and DOUT at 0", DONE === 1'b0 && DOUT === 10'd0);
 
-        // Conversions on the reset map
+        // Conversions on the reset map, both ranges
         $display("conversions, reset map");
         sweep("reset map");
 
@@ -353,72 +296,97 @@ module tb_andante_logic;
         $display("conversions, scrambled map");
         sweep("scrambled map");
 
-        // A map in which unit 62 of each side leads the 32-group
-        map = scrambled_map(11);
-        scan(map, readback, moved);
-        expect_code("second scrambled map", -200.5, 1'b0);
-        expect_code("second scrambled map", 133.5, 1'b1);
+        // SCAN_EN held through a conversion: no line moves, and the next conversion is sound
+        $display("SCAN_EN held during a conversion");
+        SCAN_EN = 1'b1;
+        #5;
+        line_moves = 0;
+        watch_lines = 1'b1;
+        convert(100.5 * LSB, 1'b0, 1'b0, code, steps);
+        watch_lines = 1'b0;
+        check($sformatf("unit lines held through a conversion with SCAN_EN high (%0d moves)", line_moves), line_moves == 0);
+        check("the map survives a conversion with SCAN_EN high", dut.logic_core.chain === map);
+        SCAN_EN = 1'b0;
+        #5;
+        expect_code("after SCAN_EN", 100.5, 1'b0);
 
-        // TEST with shorted inputs
-        $display("weight measurement");
+        // TEST on each side: a unit under test reads 8 LSB above the input
+        $display("TEST conversions");
         scan(with_entry(reset_map(), 1'b0, 3, 3'd7), readback, moved);
-        convert(0.0, 1'b1, 1'b1, -1, code, steps);
+        convert(0.25 * LSB, 1'b1, 1'b1, code, steps);
         check($sformatf("TEST with P unit 3 at entry 7 reads 520 (got %0d, %0d steps)", code, steps), code == 520 && steps == 10);
-        dither = -0.25;
-        convert(0.0, 1'b1, 1'b1, -1, code, steps);
-        dither = 0.0;
-        check($sformatf("TEST with a comparator offset of -0.25 LSB reads 519 (got %0d)", code), code == 519);
+        convert(-3.5 * LSB, 1'b1, 1'b1, code, steps);
+        check($sformatf("TEST with P unit 3 and -3.5 LSB at the input reads 516 (got %0d)", code), code == 516);
         scan(with_entry(reset_map(), 1'b1, 20, 3'd7), readback, moved);
-        convert(0.0, 1'b1, 1'b1, -1, code, steps);
+        convert(0.25 * LSB, 1'b1, 1'b1, code, steps);
         check($sformatf("TEST with N unit 20 at entry 7 reads 520 (got %0d, %0d steps)", code, steps), code == 520 && steps == 10);
         scan(reset_map(), readback, moved);
-        convert(0.0, 1'b1, 1'b1, -1, code, steps);
-        check($sformatf("TEST with no test unit reads 512 (got %0d, %0d steps)", code, steps), code == 512 && steps == 10);
-        convert(-30.5, 1'b1, 1'b1, -1, code, steps);
-        check($sformatf("TEST with no test unit reads the input (got %0d)", code), code == ideal_code(-30.5));
+        convert(-30.5 * LSB, 1'b1, 1'b1, code, steps);
+        check($sformatf("TEST with no test unit reads the input (got %0d)", code), code == 481);
 
-        // Planted weight errors, found through dithered TEST conversions
-        weight_p[9] = 1.01;
-        weight_n[17] = 0.99;
-        measure_weight("weight", 1'b0, 9, 0.01);
-        measure_weight("weight", 1'b1, 17, -0.01);
+        // Planted weight errors, found through swept TEST readings against the reference unit
+        $display("weight measurement");
+        dut.side_p.capacitance[9] = UNIT_FF * 1.05;
+        dut.side_n.capacitance[40] = UNIT_FF * 0.97;
+        measure_weight("weight", 1'b0, 9, 0.4);
+        measure_weight("weight", 1'b1, 40, -0.24);
         measure_weight("weight", 1'b0, 12, 0.0);
-        weight_p[9] = 1.0;
-        weight_n[17] = 1.0;
+        ideal_array();
 
-        // A forced trial takes the held decision and counts as one step
-        $display("forced trials");
+        // Ties stall the comparator: the timer forces the step and the held decision stands
+        $display("timeout");
         scan(reset_map(), readback, moved);
-        foreach (forced_trials[index]) begin
-            int forced;
-            forced = forced_trials[index];
-            convert(-77.5, 1'b0, 1'b0, forced, code, steps);
-            check($sformatf("FORCE at trial %0d reads %0d (got %0d, %0d steps)", forced, reference_code(-77.5, 1'b0, forced), code, steps),
-                  code == reference_code(-77.5, 1'b0, forced) && steps == 10);
+        foreach (transitions[index]) begin
+            real lsbs;
+            lsbs = transitions[index];
+            decision = dut.dec;
+            reference_code(lsbs * LSB, 1'b0, decision, ties, wanted);
+            forced_before = forced_steps;
+            convert(lsbs * LSB, 1'b0, 1'b0, code, steps);
+            check($sformatf("input %0.1f LSB on a transition reads %0d with %0d forced trials (got %0d, %0d forced, %0d steps)",
+                            lsbs, wanted, ties, code, forced_steps - forced_before, steps),
+                  code == wanted && forced_steps - forced_before == ties && ties > 0 && steps == 10);
         end
-        convert(140.5, 1'b1, 1'b0, 4, code, steps);
-        check($sformatf("FORCE at trial 4 of RANGE 1 reads %0d (got %0d, %0d steps)", reference_code(140.5, 1'b1, 4), code, steps),
-              code == reference_code(140.5, 1'b1, 4) && steps == 9);
+        decision = dut.dec;
+        reference_code(64.0 * LSB, 1'b1, decision, ties, wanted);
+        forced_before = forced_steps;
+        convert(64.0 * LSB, 1'b1, 1'b0, code, steps);
+        check($sformatf("RANGE 1 input 64 LSB reads %0d with %0d forced trials (got %0d, %0d forced)", wanted, ties, code,
+                        forced_steps - forced_before),
+              code == wanted && forced_steps - forced_before == ties && steps == 9);
 
-        // DOUT holds through the next conversion, and DONE falls with TRACK
+        // DOUT holds through the next conversion, and DONE falls with the track phase
         $display("output register");
-        convert(100.5, 1'b0, 1'b0, -1, code, steps);
-        TRACK = 1'b1;
+        expect_code("before the hold", 100.5, 1'b0);
+        CLK = 1'b1;
         #1;
-        check("DONE falls when TRACK rises", DONE === 1'b0);
-        check("DOUT holds after TRACK rises", DOUT === 10'd612);
-        #(TRACK_NS) TRACK = 1'b0;
-        #(SETTLE_NS + DECIDE_NS) DEC = 1'b0;
-        #0.5 READY = 1'b1;
-        #1 READY = 1'b0;
+        check("DONE falls when CLK rises", DONE === 1'b0);
+        check("DOUT holds after CLK rises", DOUT === 10'd612);
+        vinp = COMMON - 50.0 * LSB;
+        vinn = COMMON + 50.0 * LSB;
+        #249 CLK = 1'b0;
+        #60;
         check("DOUT holds while a conversion runs", DOUT === 10'd612 && DONE === 1'b0);
+        wait (DONE === 1'b1);
+        #5;
+        check($sformatf("the next conversion reads 412 (got %0d)", DOUT), DOUT === 10'd412);
 
         // Reset in the middle of a conversion
-        RST_N = 1'b0;
+        $display("reset during a conversion");
+        scan(map, readback, moved);
+        vinp = COMMON + 200.5 * LSB / 2.0;
+        vinn = COMMON - 200.5 * LSB / 2.0;
+        CLK = 1'b1;
+        #250 CLK = 1'b0;
+        #100 RST_N = 1'b0;
         #5;
-        check("RST_N clears DONE, DOUT and the map", DONE === 1'b0 && DOUT === 10'd0 && count_unknown() == 0);
-        #5 RST_N = 1'b1;
-        #5;
+        check("RST_N clears DONE and DOUT mid-conversion", DONE === 1'b0 && DOUT === 10'd0 && count_unknown() == 0);
+        check("RST_N loads the reset map", dut.logic_core.chain === reset_map());
+        #500;
+        check("no conversion runs while RST_N is low", DONE === 1'b0 && dut.ckc === 1'b0);
+        RST_N = 1'b1;
+        #20;
+        expect_code("after a reset in mid-conversion", 200.5, 1'b0);
 
         $display("testbench: %0d passed, %0d failed", passed, failed);
         foreach (misses[index])
