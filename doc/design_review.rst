@@ -150,7 +150,8 @@ part is not built yet, it says so.
        comparator clock: 10 to 12 ns wide, 22 to 25 ns on a forced trial.
      - step_width, forced_step_width and step_after_ready rows of
        signoff/timer.toml; one conversion at ss_cold with the synthesised
-       logic as kit cells (power bench at ss_cold, recorded in the README)
+       logic as kit cells (power bench at ss_cold, code error 0 LSB, recorded
+       in the datasheet's electrical characteristics)
    * - 18
      - The DAC block benches left the comparator off the top plate, so
        dac_attenuation was met there but not in the macro.

@@ -92,19 +92,27 @@ def plot_corners(signoff, power, note, output):
         logs = glob.glob(os.path.join(signoff if corner == "tt" else power, "spec", "power", corner, "run.log"))
         if not logs:
             raise PlotError(f"no power run at {corner}")
-        powers.append(figure_of(logs[0], "total_uw"))
+        # a run that stopped before its figure is drawn as not measured, never as zero
+        try:
+            powers.append(figure_of(logs[0], "total_uw"))
+        except PlotError:
+            print(f"plots: the power run at {corner} printed no total_uw; drawn as not measured")
+            powers.append(None)
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(7, 3))
     left.bar(CORNERS, times, color="tab:blue")
     left.axhline(700, color="tab:red", lw=1)
     left.set_ylabel("sample edge to DONE (ns)")
     left.set_title("conversion time, worst of 16 (limit 700 ns)", fontsize=9)
-    right.bar(CORNERS, powers, color="tab:green")
+    right.bar(CORNERS, [value or 0.0 for value in powers], color="tab:green")
     right.axhline(600, color="tab:red", lw=1)
     right.set_ylabel("VDD and reference (uW)")
     right.set_title("power at 1 MS/s (limit 600 uW at tt)", fontsize=9)
     for axis, values in ((left, times), (right, powers)):
         for index, value in enumerate(values):
-            axis.text(index, value, f"{value:.0f}", ha="center", va="bottom", fontsize=8)
+            if value is None:
+                axis.text(index, 10, "not\nmeasured", ha="center", va="bottom", fontsize=8)
+            else:
+                axis.text(index, value, f"{value:.0f}", ha="center", va="bottom", fontsize=8)
     figure.text(0.01, 0.005, note, fontsize=6)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(output, dpi=100)

@@ -2,7 +2,7 @@
 
 andante is a 10-bit, 1 MS/s differential SAR ADC hard macro for a SKY130 microcontroller. Its capacitive DAC is built from unit capacitors that can be reassigned among the SAR trial groups after fabrication, through a scan register, so that their mismatch cancels. It offers two input ranges (10 bits over 2.4 Vpp, or 9 bits over 1.2 Vpp at the same 2.34 mV LSB) and holds its codes while the MCU's logic disturbs the shared supply.
 
-The macro is not signed off yet: `signoff run signoff/adc.toml` ends SIGNOFF OPEN, because the sign-off's simulation cost is over its bars (292.6 CPU-minutes against 250, and 71 minutes of CI on 8 cores against 45, in the last clean run measured) and a scan-in still costs about ten conversions of simulation time; every row of the specification is built and, in the runs named below, met. Every analog block is drawn as transistors and the whole macro converts in ngspice at every corner, with the SAR logic co-simulated from its RTL. One side's DAC array is drawn in Magic, signed off extracted on its own (signoff/dac_array.toml, SIGNOFF PASS), and its extraction stands in both sides of the macro in every macro bench and in the model's block simulations; the other blocks are schematics with estimated wire loads. A real-number SystemVerilog model around the same RTL takes its parameters from block simulations at each corner and judges the linearity after reassignment over 20 array draws; the MCU's calibration procedure and the assignment search are Python (model/). The integrator's document is the datasheet, doc/datasheet.rst.
+The macro is not signed off yet: `signoff run signoff/adc.toml` ends SIGNOFF OPEN, because the sign-off's simulation cost is over its bars (342.4 CPU-minutes against 250, and 82 minutes of CI on 8 cores against 45, in the run named under Results, which shared the machine with other simulations for its first 45 minutes) and a scan-in still costs about ten conversions of simulation time; every row of the specification is built and, in the runs named below, met. Every analog block is drawn as transistors and the whole macro converts in ngspice at every corner, with the SAR logic co-simulated from its RTL. One side's DAC array is drawn in Magic, signed off extracted on its own (signoff/dac_array.toml, SIGNOFF PASS), and its extraction stands in both sides of the macro in every macro bench and in the model's block simulations; the other blocks are schematics with estimated wire loads. A real-number SystemVerilog model around the same RTL takes its parameters from block simulations at each corner and judges the linearity after reassignment over 20 array draws; the MCU's calibration procedure and the assignment search are Python (model/). The integrator's document is the datasheet, doc/datasheet.rst.
 
 ## Block diagram
 
@@ -23,7 +23,7 @@ The macro is not signed off yet: `signoff run signoff/adc.toml` ends SIGNOFF OPE
 
 ## Results
 
-The transistor figures below were read from the run of .ci/run on a clean clone of commit ab01c0e (empty HOME) that started at 05:43 UTC on 2026-12-24 and ended with exit 0 after 71 minutes; the circuits, benches and layout that they simulate are unchanged since. Every macro bench in it simulated the drawn array's extraction in both sides, with the other analog blocks as schematics with estimated wire loads and the logic co-simulated from its RTL ("extracted array" below); the block configurations simulate schematics. In that run comparator, sampling, timer and dac_array each ended SIGNOFF PASS, and adc ended SIGNOFF OPEN with only the rows of the model and the flow open. The model, logic, flow and agreement figures come from `signoff sim` runs of their benches on the tree of this commit on 2026-12-24: the model bench at tt, ss_cold and ff_hot (build/model_tt, build/mtest3, build/mtest2), the logic bench at ss_cold and ff_hot, the flow bench, and the dc bench at tt (build/dc_tt), whose post step converts its sixteen inputs with the model. The datasheet, doc/datasheet.rst, gives the figures by corner, the interface and the calibration procedure.
+The figures below were read from the run of .ci/run on a clean clone of commit 8708965 (empty HOME) that started at 15:32 UTC on 2026-12-24 and ran for 82 minutes. It exited non-zero on two items of the macro's configuration that were not rows of the specification: the goal on model.inl_before_lsb, which signoff cannot match to a figure (a 'tool:' row of the pending list), and the planted logic fault, which the logic bench then caught only by its exit status and not by its figures (the bench now exits 0 whenever it runs to its summary). All 28 rows of the specification were met in it, and the comparator, sampling, timer and dac_array configurations each ended SIGNOFF PASS. Every macro bench in it simulated the drawn array's extraction in both sides, with the other analog blocks as schematics with estimated wire loads and the logic co-simulated from its RTL ("extracted array" below); the block configurations simulate schematics. The model bench, in the same run, took its parameters from block simulations on the extracted array at each corner ("model" below). The datasheet, doc/datasheet.rst, gives the figures by corner, the interface and the calibration procedure.
 
 | Row of the specification | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ The transistor figures below were read from the run of .ci/run on a clean clone 
 | comparator_noise: estimate from .noise on the preamp, latch noise left out | at most 0.45 LSB rms (stretch 0.3) | 0.246 LSB rms (tt 0.202, ss_cold 0.173) | ff_hot | schematic |
 | power at 1.8 V and 1 MS/s, reference and ladders included, logic as kit cells | at most 600 uW | 138.8 uW (74.9 uW from VDD, 63.9 uW from the reference) | tt | extracted array, logic as 2,063 kit cells |
 | power_codes (the project's own row): the power bench's conversion with the synthesised logic as kit cells | at most 2 LSB | 0 LSB (701 for ideal 700, DONE after 216.5 ns) | tt | the same run |
-| logic_bench and logic_reset: Icarus testbench around andante_logic with the real-number array, comparator and timer of the model, reset test | 0 failures, 0 unknown outputs | 0 failures in 86 checks, 0 unknown outputs | no corner (run at ss_cold and ff_hot) | RTL with the model, signoff sim of the logic bench on this tree, 2026-12-24 |
+| logic_bench and logic_reset: Icarus testbench around andante_logic with the real-number array, comparator and timer of the model, reset test | 0 failures, 0 unknown outputs | 0 failures in 86 checks, 0 unknown outputs | no corner | RTL with the model |
 | array_settling (signoff/dac_array.toml) | at most 0.25 LSB | 0.017 LSB | ss_cold | extracted layout, SIGNOFF PASS with zero DRC errors and an LVS match |
 | inl_reassigned: INL after reassignment, worst of 20 draws, both ranges | at most 1 LSB (stretch 0.5) | 0.156 LSB (tt 0.152, ss_cold 0.148); the search kept the reset map in all 60 draws | ff_hot | model, parameters from block simulations on the extracted array (model bench) |
 | model.inl_before_lsb: INL on the reset map, printed beside it | goal | 0.156 LSB (tt 0.152, ss_cold 0.148) | ff_hot | model |
@@ -50,7 +50,7 @@ The transistor figures below were read from the run of .ci/run on a clean clone 
 | model_agreement: the dc bench's 16 inputs, model codes against transistor codes | at most 1 LSB | 0 LSB (all 16 codes equal) | tt | model against the extracted array |
 | flow_routing, flow_setup_slack, flow_hold_slack: stock OpenROAD flow on sky130hd, 5% derate | 0 violations, slack at least 0 ns | 0 violations; setup slack +0.355 ns (fast corner; slow +0.410), hold slack +0.286 ns (fast corner; slow +0.772); minimum pulse width met (+0.103 ns at slow) | worst of slow and fast | flow |
 
-The block budgets (switch, clock, DAC and ladder settling, preamp, latch, bias, timer, unit mismatch) have their own rows in signoff/sampling.toml, signoff/comparator.toml and signoff/timer.toml, met at tt, ss_cold, ff_hot, ss_hot and ff_cold; doc/crossings.rst gives the runs at four more crossings. The unit capacitance sigma from kit mismatch is 0.095% and 0.081% for two seeds (128 units, dac_unit_sigma, schematic, in the clean run named under Results); the block rows were met there too. The drawn array's units have a mean capacitance to the top plate of 56.56 fF, their ratios to the mean run from 0.99938 to 1.00057, and the largest systematic spread, edge against centre, is -0.034% (``make unit-caps`` on the layout of commit ab01c0e, extracted layout).
+The block budgets (switch, clock, DAC and ladder settling, preamp, latch, bias, timer, unit mismatch) have their own rows in signoff/sampling.toml, signoff/comparator.toml and signoff/timer.toml, met at tt, ss_cold, ff_hot, ss_hot and ff_cold; doc/crossings.rst gives the runs at four more crossings. The unit capacitance sigma from kit mismatch is 0.095% and 0.081% for two seeds (128 units, dac_unit_sigma, schematic, in the run named under Results); the block rows were met there too. The drawn array's units have a mean capacitance to the top plate of 56.56 fF, their ratios to the mean run from 0.99938 to 1.00057, and the largest systematic spread, edge against centre, is -0.034% (``make unit-caps`` on the layout of commit ab01c0e, extracted layout).
 
 ## Getting started
 
@@ -124,7 +124,8 @@ The pending list, signoff/pending, names every row that is not met and every par
 - The array's units spread so little (0.095% unit sigma from kit mismatch, 0.12% range on the drawn array) that in every one of the 60 model draws at three corners the search's keep rule left the reset map in place: a searched map's INL was not better than the reset map's by more than the estimate's own uncertainty. The INL after reassignment therefore equals the INL before it; the search's own tests (tests/search.test) show it finding a known best map on a wider spread.
 - The macro's benches simulate the drawn array's extraction with its couplings under 1 fF between two driven lines moved to ground at both ends (383 of 2,064 fF, none of the top plate's), which costs a third less CPU time than every coupling kept and gave the same code and conversion time on the single bench (signoff/macro.toml). The block benches of signoff/sampling.toml still use the schematic array, whose top-plate estimate now follows the extraction (32 fF).
 - A scan-in of the map costs about seven conversions of simulation time in the TEST bench and ten in the convert bench of the clean run, over the two planned: every edge at the pins costs the whole macro about 50 time points.
-- The whole sign-off took 292.6 CPU-minutes of ngspice in the clean run named under Results, over its budget of 250, and .ci/run took 71 minutes on 8 cores, over its 45 (doc/cpu_time.rst; doc/failures/61-sign-off-cpu-budget.rst records the cuts tried). The power bench, which runs the logic as kit cells, starts last because signoff starts the macro's runs in the order of the specification rows, and alone ran for 34 minutes at the end.
+- The whole sign-off took 342.4 CPU-minutes of ngspice in the run named under Results, over its budget of 250, and .ci/run took 82 minutes on 8 cores, over its 45 (doc/cpu_time.rst; doc/failures/61-sign-off-cpu-budget.rst records the cuts tried). Two power bench runs and other simulations outside CI shared the machine with that run for its first 45 minutes, so its CPU times are inflated; the clean run of commit ab01c0e, before the model, took 292.6 CPU-minutes and 71 minutes. The model's block simulations add about 12.5 CPU-minutes (the model bench and the dc bench's agreement step at three corners). The power bench, which runs the logic as kit cells, starts last because signoff starts the macro's runs in the order of the specification rows, and alone ran for its last 34 minutes.
+- The power bench's ngspice holds about 16 GB of memory at tt (seen in the run named under Results); at ff_hot, run outside CI beside the same bench at ss_cold, it was killed by the kernel at 11.5 GB, so the datasheet has no power figure at ff_hot.
 - At the crossing of ss transistors with low resistors and capacitors the timeout is 21.9 ns, under its 25 ns bound (doc/crossings.rst).
 
 doc/cpu_time.rst gives the CPU time of the last whole sign-off run, doc/simulation_settings.rst the simulator settings and the runs that chose them, doc/crossings.rst the runs at the crossings of the ranges, and doc/failures/ the design failures met so far, each with its cause and fix.
