@@ -85,18 +85,19 @@ single runs at six more crossings of the ranges.
 Electrical characteristics
 --------------------------
 
-Figures come from the CI run, the run of .ci/run on a clean clone of commit 8708965 that
-started at 15:32 UTC on 2026-12-24 and ran for 82 minutes; all 28 rows of the specification
-were met in it (its exit status came from two items outside the rows, see `What is signed
-off`_). Its macro benches simulated the drawn array's extraction in both sides, with the
+Figures come from the CI run, the run of .ci/run on a clean clone of commit 4525373 that
+started at 17:03 UTC on 2026-12-24 and ended with exit 0 after 90 minutes; all 28 rows of the
+specification were met in it, and the run before it, on commit 8708965, gave the same
+figures. Its macro benches simulated the drawn array's extraction in both sides, with the
 other analog blocks as schematics with estimated wire loads and the logic co-simulated from
 its RTL ("extracted array" below). Its model bench ran at tt, ss_cold and ff_hot, each time
 simulating the block parameters at its corner with the drawn array's extraction and the other
 blocks as schematics ("model runs" below). The clean run, the run of .ci/run on commit
 ab01c0e before the model existed, gave the same transistor figures. Power at ss_cold comes
 from the power corner run, ``signoff sim`` of the power bench at ss_cold and ff_hot on the
-tree of commit 8708965, outside CI; its ff_hot run was killed by the kernel for memory (11.5
-GB, beside the ss_cold run) and gave no figure. Min and max are the least and greatest figure
+working tree that became commit 8708965, with the circuits and benches of the CI run, outside
+CI; its ff_hot run was killed by the kernel for memory (11.5 GB, beside the ss_cold run) and
+gave no figure. Min and max are the least and greatest figure
 over the corners, typ is tt.
 
 .. csv-table::
@@ -295,21 +296,19 @@ What is signed off
 
 Only a sign-off run whose last line reads SIGNOFF PASS signs the macro off. In the CI run the
 comparator, sampling, timer and dac_array configurations each ended SIGNOFF PASS, and the
-macro's configuration ended SIGNOFF FAIL with all 28 rows of the specification met, on two
-other items: the goal on model.inl_before_lsb, which signoff cannot match to a figure (a
-'tool:' item of the pending list; the stretch row inl_before_reassignment prints the figure in
-its place), and the planted logic fault, which the logic bench caught then only by its exit
-status and not by its figures (it now exits 0 whenever it runs to its summary, so that its
-failures figure judges the logic). The pending list, signoff/pending, holds these open items:
+macro's configuration ended SIGNOFF OPEN with all 28 rows of the specification met and its
+four planted faults caught; what stayed open is the goal on model.inl_before_lsb, which
+signoff cannot match to a figure (a 'tool:' item of the pending list; the stretch row
+inl_before_reassignment prints the figure in its place). The pending list, signoff/pending,
+holds these open items:
 
 - adc:goals:model.inl_before_lsb, the goal above (tool).
 - crossing_timeout_ss_rc_low. At ss transistors with low resistors and capacitors (1.62 V,
   -40 C) the timeout reads 21.9 ns against its 25 to 40 ns row, because the ramp follows the
   poly resistor and the gate oxide. A decision needs at most 1.8 ns there (:doc:`crossings`).
-- conversion_cost. The sign-off took 342.4 CPU-minutes of ngspice against 250, and 82
-  minutes on 8 cores against 45, in the CI run (which shared the machine with other
-  simulations for its first 45 minutes; 292.6 and 71 in the clean run), after four recorded
-  cuts. This is a cost of simulation, not a
+- conversion_cost. The sign-off took 365.4 CPU-minutes of ngspice against 250, and 90
+  minutes on 8 cores against 45, in the CI run (292.6 and 71 in the clean run, before the
+  model and the flow), after four recorded cuts. This is a cost of simulation, not a
   property of the silicon.
 - scan_cost. A scan-in of the 378-bit map costs about ten conversions of simulation time at a
   5 ns bit period, over the two allowed. This too is a cost of simulation only.

@@ -2,7 +2,7 @@
 
 andante is a 10-bit, 1 MS/s differential SAR ADC hard macro for a SKY130 microcontroller. Its capacitive DAC is built from unit capacitors that can be reassigned among the SAR trial groups after fabrication, through a scan register, so that their mismatch cancels. It offers two input ranges (10 bits over 2.4 Vpp, or 9 bits over 1.2 Vpp at the same 2.34 mV LSB) and holds its codes while the MCU's logic disturbs the shared supply.
 
-The macro is not signed off yet: `signoff run signoff/adc.toml` ends SIGNOFF OPEN, because the sign-off's simulation cost is over its bars (342.4 CPU-minutes against 250, and 82 minutes of CI on 8 cores against 45, in the run named under Results, which shared the machine with other simulations for its first 45 minutes) and a scan-in still costs about ten conversions of simulation time; every row of the specification is built and, in the runs named below, met. Every analog block is drawn as transistors and the whole macro converts in ngspice at every corner, with the SAR logic co-simulated from its RTL. One side's DAC array is drawn in Magic, signed off extracted on its own (signoff/dac_array.toml, SIGNOFF PASS), and its extraction stands in both sides of the macro in every macro bench and in the model's block simulations; the other blocks are schematics with estimated wire loads. A real-number SystemVerilog model around the same RTL takes its parameters from block simulations at each corner and judges the linearity after reassignment over 20 array draws; the MCU's calibration procedure and the assignment search are Python (model/). The integrator's document is the datasheet, doc/datasheet.rst.
+The macro is not signed off yet: `signoff run signoff/adc.toml` ends SIGNOFF OPEN, because the sign-off's simulation cost is over its bars (365.4 CPU-minutes against 250, and 90 minutes of CI on 8 cores against 45, in the run named under Results) and a scan-in still costs about ten conversions of simulation time; every row of the specification is built and, in the runs named below, met. Every analog block is drawn as transistors and the whole macro converts in ngspice at every corner, with the SAR logic co-simulated from its RTL. One side's DAC array is drawn in Magic, signed off extracted on its own (signoff/dac_array.toml, SIGNOFF PASS), and its extraction stands in both sides of the macro in every macro bench and in the model's block simulations; the other blocks are schematics with estimated wire loads. A real-number SystemVerilog model around the same RTL takes its parameters from block simulations at each corner and judges the linearity after reassignment over 20 array draws; the MCU's calibration procedure and the assignment search are Python (model/). The integrator's document is the datasheet, doc/datasheet.rst.
 
 ## Block diagram
 
@@ -23,7 +23,7 @@ The macro is not signed off yet: `signoff run signoff/adc.toml` ends SIGNOFF OPE
 
 ## Results
 
-The figures below were read from the run of .ci/run on a clean clone of commit 8708965 (empty HOME) that started at 15:32 UTC on 2026-12-24 and ran for 82 minutes. It exited non-zero on two items of the macro's configuration that were not rows of the specification: the goal on model.inl_before_lsb, which signoff cannot match to a figure (a 'tool:' row of the pending list), and the planted logic fault, which the logic bench then caught only by its exit status and not by its figures (the bench now exits 0 whenever it runs to its summary). All 28 rows of the specification were met in it, and the comparator, sampling, timer and dac_array configurations each ended SIGNOFF PASS. Every macro bench in it simulated the drawn array's extraction in both sides, with the other analog blocks as schematics with estimated wire loads and the logic co-simulated from its RTL ("extracted array" below); the block configurations simulate schematics. The model bench, in the same run, took its parameters from block simulations on the extracted array at each corner ("model" below). The datasheet, doc/datasheet.rst, gives the figures by corner, the interface and the calibration procedure.
+The figures below were read from the run of .ci/run on a clean clone of commit 4525373 (empty HOME) that started at 17:03 UTC on 2026-12-24 and ended with exit 0 after 90 minutes, with nothing else running on the machine. In it all 28 rows of the specification were met; comparator, sampling, timer and dac_array each ended SIGNOFF PASS, and adc ended SIGNOFF OPEN with only the goal on model.inl_before_lsb open (a 'tool:' row of the pending list: signoff cannot match that goal to a figure); its four planted faults (swapped latch inputs, the bottom-plate stack without its via2, the RANGE 1 trial order and the P side's ladder taps crossed) were each caught. The run before it, on commit 8708965, gave the same figures. Every macro bench simulated the drawn array's extraction in both sides, with the other analog blocks as schematics with estimated wire loads and the logic co-simulated from its RTL ("extracted array" below); the block configurations simulate schematics. The model bench took its parameters from block simulations on the extracted array at each corner ("model" below). The datasheet, doc/datasheet.rst, gives the figures by corner, the interface and the calibration procedure.
 
 | Row of the specification | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ The figures below were read from the run of .ci/run on a clean clone of commit 8
 | logic_bench and logic_reset: Icarus testbench around andante_logic with the real-number array, comparator and timer of the model, reset test | 0 failures, 0 unknown outputs | 0 failures in 86 checks, 0 unknown outputs | no corner | RTL with the model |
 | array_settling (signoff/dac_array.toml) | at most 0.25 LSB | 0.017 LSB | ss_cold | extracted layout, SIGNOFF PASS with zero DRC errors and an LVS match |
 | inl_reassigned: INL after reassignment, worst of 20 draws, both ranges | at most 1 LSB (stretch 0.5) | 0.156 LSB (tt 0.152, ss_cold 0.148); the search kept the reset map in all 60 draws | ff_hot | model, parameters from block simulations on the extracted array (model bench) |
-| model.inl_before_lsb: INL on the reset map, printed beside it | goal | 0.156 LSB (tt 0.152, ss_cold 0.148) | ff_hot | model |
+| model.inl_before_lsb: INL on the reset map, printed beside it (the stretch row inl_before_reassignment stands in for the goal) | goal | 0.156 LSB (tt 0.152, ss_cold 0.148) | ff_hot | model |
 | sndr_range0: -0.5 dBFS coherent sine, 4,096 points, worst of 20 draws | at least 55 dB | 59.03 dB (tt 59.63, ss_cold 60.11) | ff_hot | model |
 | sndr_range1: the same in RANGE 1 | at least 49 dB | 52.93 dB (tt 53.64, ss_cold 54.00) | ff_hot | model |
 | weight_estimate_dither (the project's own row): error of the dithered TEST estimate, 3 planted units, 4 offsets | at most 0.1 LSB | 0.051 LSB (tt 0.047, ss_cold 0.044); shorted inputs give 0.51 LSB | ff_hot | model |
@@ -124,7 +124,7 @@ The pending list, signoff/pending, names every row that is not met and every par
 - The array's units spread so little (0.095% unit sigma from kit mismatch, 0.12% range on the drawn array) that in every one of the 60 model draws at three corners the search's keep rule left the reset map in place: a searched map's INL was not better than the reset map's by more than the estimate's own uncertainty. The INL after reassignment therefore equals the INL before it; the search's own tests (tests/search.test) show it finding a known best map on a wider spread.
 - The macro's benches simulate the drawn array's extraction with its couplings under 1 fF between two driven lines moved to ground at both ends (383 of 2,064 fF, none of the top plate's), which costs a third less CPU time than every coupling kept and gave the same code and conversion time on the single bench (signoff/macro.toml). The block benches of signoff/sampling.toml still use the schematic array, whose top-plate estimate now follows the extraction (32 fF).
 - A scan-in of the map costs about seven conversions of simulation time in the TEST bench and ten in the convert bench of the clean run, over the two planned: every edge at the pins costs the whole macro about 50 time points.
-- The whole sign-off took 342.4 CPU-minutes of ngspice in the run named under Results, over its budget of 250, and .ci/run took 82 minutes on 8 cores, over its 45 (doc/cpu_time.rst; doc/failures/61-sign-off-cpu-budget.rst records the cuts tried). Two power bench runs and other simulations outside CI shared the machine with that run for its first 45 minutes, so its CPU times are inflated; the clean run of commit ab01c0e, before the model, took 292.6 CPU-minutes and 71 minutes. The model's block simulations add about 12.5 CPU-minutes (the model bench and the dc bench's agreement step at three corners). The power bench, which runs the logic as kit cells, starts last because signoff starts the macro's runs in the order of the specification rows, and alone ran for its last 34 minutes.
+- The whole sign-off took 365.4 CPU-minutes of ngspice in 159 runs in the run named under Results, over its budget of 250, and .ci/run took 90 minutes on 8 cores, over its 45 (doc/cpu_time.rst; doc/failures/61-sign-off-cpu-budget.rst records the cuts tried). The clean run of commit ab01c0e, before the model and the flow, took 292.6 CPU-minutes and 71 minutes; the model's block simulations add about 9.5 CPU-minutes (the model bench and the dc bench's agreement step at three corners), and the rest of the rise is in the same macro benches (ripple 136.1 CPU-minutes against 111.3 in the run of 8708965), which now share the cores with the model's Verilator runs and the two threads of the OpenROAD flow. The power bench, which runs the logic as kit cells, starts last because signoff starts the macro's runs in the order of the specification rows, and alone ran for its last 34 minutes.
 - The power bench's ngspice holds about 16 GB of memory at tt (seen in the run named under Results); at ff_hot, run outside CI beside the same bench at ss_cold, it was killed by the kernel at 11.5 GB, so the datasheet has no power figure at ff_hot.
 - At the crossing of ss transistors with low resistors and capacitors the timeout is 21.9 ns, under its 25 ns bound (doc/crossings.rst).
 
