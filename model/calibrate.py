@@ -37,16 +37,10 @@ SWEEP_POINTS = 16
 SWEEP_PASSES = 16
 
 
-def reset_side():
-    """Reset map of one side, unit 0 first: units 0-31 in group 5 down to unit 62 in group 0"""
-    entries = []
-    for group, count in ((5, 32), (4, 16), (3, 8), (2, 4), (1, 2), (0, 1)):
-        entries += [group] * count
-    return entries
-
-
 def reset_map():
-    return {"P": reset_side(), "N": reset_side()}
+    """The search's reset map of both sides, as lists keyed by side"""
+    sides = search.reset_map()
+    return {"P": [int(entry) for entry in sides[0]], "N": [int(entry) for entry in sides[1]]}
 
 
 def test_map(side, unit):
