@@ -65,3 +65,5 @@ Each note below is a failure met while building the macro, with its cause and fi
    63-model-reset-without-edge
    64-model-weights-reference-drift
    65-flow-setup-slow-corner
+   66-logic-fault-hidden-by-exit-status
+   67-model-reader-corner-line
