@@ -4,12 +4,13 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 export TMPDIR := /tmp
+comma := ,
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists logic model synth extraction convert test-mode reference crossings unit-caps model-bench flow test signoff cpu-time plots clean
+.PHONY: all netlists logic model synth extraction dc-inputs convert test-mode reference crossings unit-caps model-bench flow test signoff cpu-time plots clean
 
 all: netlists logic model synth layout extraction
 
@@ -91,8 +92,15 @@ reference: all
 	@for config in adc_reference adc; do \
 	  log=build/signoff/$$config.sim.dc/spec/dc/tt/post.log; \
 	  echo "== $$config"; grep '^codes: sample' $$log; \
-	  [ "$$(grep -c '^codes: sample' $$log)" -eq 16 ] || { echo "reference: $$config printed no sixteen codes"; exit 1; }; \
+	  [ "$$(grep -c '^codes: sample' $$log)" -eq 17 ] || { echo "reference: $$config printed no seventeen codes"; exit 1; }; \
 	done
+
+# the dc bench's inputs, from the model's transfer at each corner with its own block simulations
+DC_CORNERS := tt ss_cold ff_hot
+dc-inputs: all
+	signoff sim signoff/adc.toml model --corner $(subst $(eval) ,$(comma),$(DC_CORNERS)) -j 3 --out build/dc_inputs/model
+	tclsh benches/model/dc_inputs.tcl benches/dc_inputs.spice \
+	  $(foreach corner,$(DC_CORNERS),$(corner)=build/dc_inputs/model/spec/model/$(corner)/blocks/parameters.txt)
 
 # every block bench and the macro's single bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high
@@ -119,18 +127,18 @@ flow:
 test: all
 	tclsh tests/run.tcl
 
-# every sign-off configuration, whole. The macro's runs take all cores but two, and the block
-# configurations run one after another on the other two, so that no more runs than cores share
-# the machine: runs that outnumber the cores inflate each other's CPU time.
+# every sign-off configuration, whole. The macro's runs take every core, longest first, and the
+# block configurations run one after another beside them, one run at a time: the blocks hold
+# about a tenth of the CPU time, so one run more than the cores costs less than cores left idle
+# once the blocks are done.
 CORES ?= $(shell nproc)
-MACRO_CORES = $(shell c=$$(( $(CORES) - 2 )); [ $$c -ge 1 ] && echo $$c || echo 1)
-BLOCKS = $(filter-out adc adc.limits dac_array.limits corners macro macro_spice logic model,$(basename $(notdir $(wildcard signoff/*.toml))))
+BLOCKS = $(filter-out adc %.limits corners macro macro_spice logic model,$(basename $(notdir $(wildcard signoff/*.toml))))
 signoff: all
 	@mkdir -p build
 	@status=0; \
-	signoff run signoff/adc.toml -j $(MACRO_CORES) > build/signoff-adc.log 2>&1 & adc=$$!; \
+	signoff run signoff/adc.toml -j $(CORES) > build/signoff-adc.log 2>&1 & adc=$$!; \
 	for name in $(BLOCKS); do \
-	  signoff run signoff/$$name.toml -j 2 > build/signoff-$$name.log 2>&1 || status=1; \
+	  signoff run signoff/$$name.toml -j 1 > build/signoff-$$name.log 2>&1 || status=1; \
 	done; \
 	wait $$adc || status=1; \
 	for name in $(BLOCKS) adc; do \

@@ -216,7 +216,8 @@ proc codes::conversion_time {records} {
 }
 
 # Print every conversion, then the figures of one kind of bench
-proc codes::report {mode path vdd expected {quiet 2}} {
+# FIRST counts the quiet references of a ripple bench, or the linearity inputs of a dc bench
+proc codes::report {mode path vdd expected {first ""}} {
     set records [conversions [read_table $path] $vdd]
     puts "codes: [llength $records] conversions in $path"
     foreach record $records {
@@ -236,13 +237,18 @@ proc codes::report {mode path vdd expected {quiet 2}} {
             puts [format "error_lsb = %.4f" [function_error $records]]
         }
         dc {
-            lassign [linearity $records] inl gain_error
+            # the first LINEAR conversions sit at code centres; any after them count only for time
+            set linear [expr {$first eq "" ? [llength $records] : $first}]
+            if {![string is integer -strict $linear] || $linear < 3 || $linear > [llength $records]} {
+                error "linearity needs between 3 and [llength $records] conversions, not '$linear'"
+            }
+            lassign [linearity [lrange $records 0 [expr {$linear - 1}]]] inl gain_error
             puts [format "inl_lsb = %.4f" $inl]
             puts [format "gain_error_pct = %.4f" $gain_error]
             puts [format "conversion_ns = %.2f" [conversion_time $records]]
         }
         ripple {
-            puts [format "error_lsb = %d" [ripple_error $records $quiet]]
+            puts [format "error_lsb = %d" [ripple_error $records [expr {$first eq "" ? 2 : $first}]]]
         }
         code {
             lassign [lindex $records end] - vd code time
@@ -259,10 +265,10 @@ proc codes::report {mode path vdd expected {quiet 2}} {
     }
 }
 
-# Run as a bench's post script: MODE EXPECTED_CONVERSIONS [QUIET]
+# Run as a bench's post script: MODE EXPECTED_CONVERSIONS [FIRST]
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 2} {
-        puts stderr "usage: tclsh codes.tcl function|dc|ripple|code CONVERSIONS ?QUIET?"
+        puts stderr "usage: tclsh codes.tcl function|dc|ripple|code CONVERSIONS ?FIRST?"
         exit 2
     }
     set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]

@@ -55,11 +55,12 @@ Blocks
 Every row of the three block configurations was met at the four crossings, with these
 exceptions:
 
-- timeout: 21.9 ns at ss_rc_low, against 25 to 40 ns. The timeout is a poly-resistor and
-  gate-oxide ramp, so low resistors and thin oxide shorten it. A decision needs at most
-  1.8 ns there (comparator_ready), so a forced trial still comes long after every
-  decision of more than a fraction of an LSB, but the row is missed and stands on the
-  pending list.
+- timeout: 21.9 ns at ss_rc_low, against 25 to 40 ns, in the run above. The timeout ramp
+  now runs through a long channel in series with its poly, so that the two spreads offset
+  each other, and ss_rc_low and ff_rc_high are corners of the timer's own configuration.
+  On 2026-12-24 the timeout read 25.78 ns at ss_rc_low, 39.06 ns at ff_rc_high, and 31.13
+  and 31.97 ns at ss_cold_hv and ff_hot_lv (timer_timeout, schematic, signoff sim); every
+  row of signoff/timer.toml was met at its seven corners.
 - switch_stress_transient, a stretch row that is also missed at the sign-off corners:
   1.048 VDD at ff_rc_high for the short overshoots at the switch's edges.
 - timer_power and timeout_typical hold at tt only; at ff_rc_high they read 29.3 uW and

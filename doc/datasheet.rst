@@ -8,10 +8,11 @@ DAC holds 63 unit capacitors (cap_mim_m3_1, each with its own bottom-plate inver
 register assigns every unit to one of the six binary groups (32, 16, 8, 4, 2 and 1 units), so
 that after fabrication your firmware can measure the unit weights and choose a map in which
 their mismatch cancels. A static preamplifier with a double-tail latch decides, an
-asynchronous timer paces the trials and forces a stalled decision after 30 ns, and the SAR
+asynchronous timer paces the trials and forces a stalled decision after about 32 ns, and the SAR
 logic is SystemVerilog on sky130_fd_sc_hd. RANGE 0 converts 10 bits over 2.4 Vpp
 differential, RANGE 1 converts 9 bits over 1.2 Vpp at the same LSB of 2.34 mV (1.2 V / 512).
-The macro is not signed off yet (see `What is signed off`_).
+Every sign-off configuration ends SIGNOFF PASS; the comparator and the switch are not drawn
+yet (see `What is signed off`_).
 
 Block diagram
 -------------
@@ -53,7 +54,7 @@ a sky130_fd_sc_hd buffer, and every digital pin switches at VDD levels.
    "RST_N", "input", "asynchronous", "Active low. Hold it low while the supplies ramp. It loads the reset map and holds the switches off so that their boost capacitors charge."
    "RANGE", "input", "static, changed while CLK is high", "0 gives 10 bits over 2.4 Vpp, 1 gives 9 bits over 1.2 Vpp"
    "TEST", "input", "static, changed while CLK is high", "Weight measurement. It works as RANGE 1 and steps the unit coded 7."
-   "DELAY[1:0] (DELAY1, DELAY0)", "input", "static", "Settling delay: 0 about 21 ns (default), 1 about half, 2 about twice, 3 about 1.5 times. Every figure below is at DELAY 0."
+   "DELAY[1:0] (DELAY1, DELAY0)", "input", "static", "Settling delay: 0 about 23 ns at tt and 15 to 30 ns over the corners (default), 1 about half, 2 about twice, 3 about 1.5 times. Every figure below is at DELAY 0."
    "SCAN_CLK", "input", "scan clock", "Shifts the map register on its rising edge, up to 200 MHz"
    "SCAN_EN", "input", "SCAN_CLK, falling edge", "Shift enable. While it is high every unit line is held."
    "SCAN_IN", "input", "SCAN_CLK, falling edge", "Serial map data, entering chain bit 0"
@@ -66,8 +67,9 @@ Operating range
 
 The sign-off corners are those of the specification table: tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and
-capacitors). The block configurations also run ss_hot and ff_cold, and :doc:`crossings` records
-single runs at six more crossings of the ranges.
+capacitors). The block configurations also run ss_hot and ff_cold, the timer's also ss and ff
+against low and high resistors and capacitors, and :doc:`crossings` records single runs at
+more crossings of the ranges.
 
 .. csv-table::
    :header: "Parameter", "Min", "Typ", "Max", "Unit", "Note"
@@ -85,42 +87,38 @@ single runs at six more crossings of the ranges.
 Electrical characteristics
 --------------------------
 
-Figures come from the CI run, the run of .ci/run on a clean clone of commit 4525373 that
-started at 17:03 UTC on 2026-12-24 and ended with exit 0 after 90 minutes; all 28 rows of the
-specification were met in it, and the run before it, on commit 8708965, gave the same
-figures. Its macro benches simulated the drawn array's extraction in both sides, with the
-other analog blocks as schematics with estimated wire loads and the logic co-simulated from
-its RTL ("extracted array" below). Its model bench ran at tt, ss_cold and ff_hot, each time
-simulating the block parameters at its corner with the drawn array's extraction and the other
-blocks as schematics ("model runs" below). The clean run, the run of .ci/run on commit
-ab01c0e before the model existed, gave the same transistor figures. Power at ss_cold comes
-from the power corner run, ``signoff sim`` of the power bench at ss_cold and ff_hot on the
-working tree that became commit 8708965, with the circuits and benches of the CI run, outside
-CI; its ff_hot run was killed by the kernel for memory (11.5 GB, beside the ss_cold run) and
-gave no figure. Min and max are the least and greatest figure
-over the corners, typ is tt.
+Figures come from the CI run, the run of .ci/run on a clean clone of commit bbe1c12 that
+started at 00:16 UTC on 2026-12-25 and ended with exit 0 after 43.8 minutes; all 28 rows of
+the specification were met in it. Its macro benches simulated the drawn array's extraction in
+both sides, with the other analog blocks as schematics with estimated wire loads and the logic
+co-simulated from its RTL ("extracted array" below). Its model bench ran at tt, ss_cold and
+ff_hot, each time simulating the block parameters at its corner with the drawn array's
+extraction and the other blocks as schematics ("model runs" below). Power at ss_cold and
+ff_hot comes from the power corner run, ``signoff sim`` of the power bench at those corners on
+commit bbe1c12, outside CI. Min and max are the least and greatest figure over the corners,
+typ is tt.
 
 .. csv-table::
    :header: "Parameter", "Conditions", "Min", "Typ", "Max", "Limit", "Source"
    :widths: 18, 24, 10, 12, 10, 10, 16
 
-   "Conversion time", "CLK falling edge to DONE, worst of 16", "224.0 ns (ss_cold)", "241.0 ns (243.6 ns in mismatch sample 2)", "235.3 ns (ff_hot)", "700 ns max", "CI run, extracted array"
-   "INL", "16 DC inputs, reset map, no trim, end-point line", "0.40 LSB (ff_hot)", "0.47 LSB", "1.27 LSB (ss_cold)", "2 LSB max", "CI run, extracted array"
-   "INL with kit mismatch", "the same, tt, three fixed seeds", "0.47 LSB", "0.49 LSB (median of 3)", "0.93 LSB", "2 LSB max", "CI run, extracted array"
-   "Gain error", "slope of the end-point line against 2.34 mV, magnitude", "1.16 % (ss_cold)", "1.48 %", "1.90 % (ff_hot)", "4 % max", "CI run, extracted array"
+   "Conversion time", "CLK falling edge to DONE, worst of 17", "224.3 ns (ss_cold)", "241.2 ns", "234.5 ns (ff_hot)", "700 ns max", "CI run, extracted array"
+   "INL", "16 DC inputs at code centres, reset map, no trim, end-point line", "0.084 LSB (tt)", "0.084 LSB", "0.168 LSB (ss_cold)", "2 LSB max", "CI run, extracted array"
+   "INL with kit mismatch", "the same, tt, three fixed seeds", "0.084 LSB", "0.084 LSB (median of 3)", "0.780 LSB", "2 LSB max", "CI run, extracted array"
+   "Gain error", "slope of the end-point line against 2.34 mV, magnitude", "1.10 % (ss_cold)", "1.51 %", "1.90 % (ff_hot)", "4 % max", "CI run, extracted array"
    "DC code error", "both ranges, scrambled map, beyond the gain allowance", "0 LSB", "0 LSB", "0 LSB", "2 LSB max", "CI run, extracted array"
    "Running code error", "125 kHz sine at 1 MS/s, beyond the gain allowance", "", "0 LSB", "", "2 LSB max, tt", "CI run, extracted array"
    "Start-up error", "first two conversions after the supplies ramp from zero", "0 LSB", "0 LSB", "0 LSB", "2 LSB max", "CI run, extracted array"
    "Supply ripple error", "30 mVpp at 5 MHz and switching logic, both ranges, against quiet codes", "0 LSB (ff_hot)", "0 LSB", "1 LSB (ss_cold, at the limit)", "1 LSB max", "CI run, extracted array"
    "Comparator noise", "input referred, .noise estimate on the preamplifier, latch left out", "0.173 LSB rms (ss_cold)", "0.202 LSB rms", "0.246 LSB rms (ff_hot)", "0.45 max (stretch 0.3)", "CI run, schematic"
-   "Power", "1 MS/s, VDD and reference with the ladders, logic as 2,063 kit cells", "111.0 uW (ss_cold: 52.1 VDD, 58.9 reference; code error 0 LSB; power corner run)", "138.8 uW (74.9 VDD, 63.9 reference)", "not measured at ff_hot (run killed for memory)", "600 uW max, tt", "CI run and power corner run, extracted array"
+   "Power", "1 MS/s, VDD and reference with the ladders, logic as 2,063 kit cells", "110.7 uW (ss_cold: 51.6 VDD, 59.1 reference; power corner run)", "141.9 uW (77.9 VDD with 21.7 in the logic, 64.0 reference)", "190.6 uW (ff_hot: 119.4 VDD, 71.1 reference; power corner run)", "600 uW max, tt", "CI run and power corner run, extracted array"
    "Array settling", "drawn array on its own", "", "", "0.017 LSB (ss_cold)", "0.25 LSB max", "CI run, extracted layout"
    "INL after reassignment", "searched map, transitions with noise off, worst of 20 draws, either range", "0.1476 LSB (ss_cold)", "0.1517 LSB (draw 16, RANGE 0)", "0.1558 LSB (ff_hot)", "1 LSB max (stretch 0.5)", "model runs"
    "INL before reassignment", "reset map, the same", "0.1476 LSB (ss_cold)", "0.1517 LSB", "0.1558 LSB (ff_hot)", "printed beside it", "model runs"
    "SNDR, RANGE 0", "-0.5 dBFS coherent sine, 401 cycles in 4096 samples, worst of 20 draws", "59.03 dB (ff_hot)", "59.63 dB", "60.11 dB (ss_cold)", "55 dB min", "model runs"
    "SNDR, RANGE 1", "the same", "52.93 dB (ff_hot)", "53.64 dB", "54.00 dB (ss_cold)", "49 dB min", "model runs"
    "Weight estimate error", "rms over 126 units, each side's mean taken out, worst of 20 draws", "0.0216 LSB (ss_cold)", "0.0231 LSB", "0.0258 LSB (ff_hot)", "none", "model runs"
-   "Model against transistors", "largest code difference on the 16 DC inputs", "0 LSB (ff_hot)", "0 LSB (all 16 codes equal)", "1 LSB (ss_cold)", "1 LSB max, tt", "CI run, dc bench's agreement step with its own block simulations at each corner; model against extracted array"
+   "Model against transistors", "largest code difference on the 16 DC linearity inputs", "0 LSB", "0 LSB (all 16 codes equal)", "0 LSB", "1 LSB max, tt", "CI run, dc bench's agreement step; model against extracted array"
 
 In every model run the search's keep rule kept the reset map in all 20 draws, so the INL after
 reassignment equals the INL before it in every draw: with this array's spread, no searched map
@@ -138,7 +136,7 @@ schematic, CI run). The model runs simulated these block parameters:
    "Top-plate parasitic (P side, with switch and comparator)", "42.747 fF", "51.479 fF", "55.202 fF"
    "Comparator noise, input referred (.noise estimate)", "405.86 uV rms", "474.29 uV rms", "576.45 uV rms"
    "Unit sigma (128 units, kit mismatch, seed 1)", "0.0945 %", "0.0963 %", "0.0981 %"
-   "ngspice CPU time of the block simulations", "74.9 s", "50.0 s", "64.5 s"
+   "ngspice CPU time of the block simulations", "75.3 s", "71.4 s", "65.1 s"
 
 Interface requirements
 ----------------------
@@ -157,7 +155,7 @@ Input drive
    impedance above 100 ohm has not been simulated.
 
 Reference
-   At tt and 1 MS/s the reference delivers 63.9 uW at 1.2 V in the CI run, an average
+   At tt and 1 MS/s the reference delivers 64.0 uW at 1.2 V in the CI run, an average
    current of 53.3 uA. The ladder_current row of the sampling block holds each of the two
    ladders to 20 to 32 uA, and the unit drivers draw the rest in pulses at every trial. The
    macro decouples VREFP to VREFN with about 48 pF of MOS capacitance (schematic estimate,
@@ -177,9 +175,9 @@ CLK and reset
 
 Scan
    The logic's constraints (flow/andante_logic.sdc) set the scan timing below; the flow bench
-   times the routed logic against them at the slow and fast corners with a 5 % derate, with
-   no negative slack (the flow bench in the CI run: setup +0.355 ns, hold +0.286 ns, worst
-   of the two corners).
+   times the routed logic against them at four corners (the slow and fast libraries, the ss
+   library at 1.76 V and the ff library at 1.65 V) with a 5 % derate, with no negative slack
+   (the flow bench in the CI run: setup +0.387 ns, hold +0.288 ns, worst of the four).
 
    .. csv-table::
       :header: "Item", "Requirement"
@@ -295,28 +293,27 @@ What is signed off
 ------------------
 
 Only a sign-off run whose last line reads SIGNOFF PASS signs the macro off. In the CI run the
-comparator, sampling, timer and dac_array configurations each ended SIGNOFF PASS, and the
-macro's configuration ended SIGNOFF OPEN with all 28 rows of the specification met and its
-four planted faults caught; what stayed open is the goal on model.inl_before_lsb, which
-signoff cannot match to a figure (a 'tool:' item of the pending list; the stretch row
-inl_before_reassignment prints the figure in its place). The pending list, signoff/pending,
-holds these open items:
+comparator, sampling, timer, dac_array and macro configurations each ended SIGNOFF PASS, with
+all 28 rows of the specification met and the four planted faults caught. The pending list,
+signoff/pending, still holds these items of the project's own:
 
-- adc:goals:model.inl_before_lsb, the goal above (tool).
-- crossing_timeout_ss_rc_low. At ss transistors with low resistors and capacitors (1.62 V,
-  -40 C) the timeout reads 21.9 ns against its 25 to 40 ns row, because the ramp follows the
-  poly resistor and the gate oxide. A decision needs at most 1.8 ns there (:doc:`crossings`).
-- conversion_cost. The sign-off took 365.4 CPU-minutes of ngspice against 250, and 90
-  minutes on 8 cores against 45, in the CI run (292.6 and 71 in the clean run, before the
-  model and the flow), after four recorded cuts. This is a cost of simulation, not a
+- conversion_cost. The sign-off took 297.5 CPU-minutes of ngspice against 250 in the CI run,
+  after four recorded cuts; the run took 43.8 minutes on 8 cores, within CI's 60, and its
+  largest ngspice run peaked at 2,648 MB, within 4 GB. This is a cost of simulation, not a
   property of the silicon.
 - scan_cost. A scan-in of the 378-bit map costs about ten conversions of simulation time at a
   5 ns bit period, over the two allowed. This too is a cost of simulation only.
+- comparator_drawn and bootstrap_switch. The comparator and the bootstrapped switch are not
+  drawn yet, so the locked rows on their extracted layouts (the comparator's decision time and
+  the switch's tracking error) have no configuration and are not measured.
 
 What the sign-off does not cover:
 
 - The blocks other than the DAC array are schematics with estimated wire loads; only the
   array is drawn and extracted.
+- The power bench simulates the logic's kit cells a part at a time, with the rest of the logic
+  as the kit's gate-level Verilog; each net that a part drives into the rest carries the
+  Liberty input capacitance of the pins it feeds there.
 - Noise figures are estimates from .noise on the preamplifier, the latch left out: ngspice has
   no periodic noise analysis and its devices are silent in transient.
 - The model's INL and SNDR use 20 draws of the unit sigma on the extracted weights; the
@@ -343,9 +340,9 @@ runs named in their captions.
 
 .. figure:: plot_corners.png
 
-   Conversion time (worst of 16 in the dc bench) and power at 1 MS/s at ss_cold, tt and ff_hot,
-   from the dc and power benches of the CI run and the power corner run (ff_hot not measured) (extracted array, other
-   blocks as schematics).
+   Conversion time (worst of 17 in the dc bench) and power at 1 MS/s at ss_cold, tt and ff_hot,
+   from the dc and power benches of the CI run and the power corner run (extracted array, other
+   blocks as schematics, logic as kit cells in the power bench).
 
 .. figure:: layout_dac_array.png
 

@@ -205,3 +205,73 @@ part is not built yet, it says so.
      - The entry script refuses a VD that is not a number or lies beyond
        +-1.2 V, and prints the ideal code and the conversion time.
      - tests/andante.test
+
+Review of the built macro
+-------------------------
+
+A third reading pass, after every row of the specification was met with the drawn array
+extracted, read the timer, the step clock, the array's layout and extraction, the model,
+the calibration, the search, the logic's constraints and the planted faults, and ran block
+benches at one corner and one macro conversion at ss_cold. The findings below are those
+fixed so far; the others of that pass (the calibration's stimulus and keep rule, the model's
+timer figures, the comparator and switch layouts, the documents and the integrator's view)
+are open and stand on the pending list where they are rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 25
+     - The dc bench read one code per input, with input 8 on a code transition; a
+       perfect converter reads 0.93 LSB on those inputs at a 1.16% gain, and the
+       1.27 LSB at ss_cold came from three codes 1 LSB off the model's.
+     - serious
+     - Sixteen linearity inputs at each corner's code centres, at least 0.4 LSB from
+       every transition of the model's transfer at that corner
+       (benches/dc_inputs.spice, made by benches/model/dc_inputs.tcl); the input on a
+       transition is a seventeenth conversion that counts for the conversion time only.
+       The 2 LSB limit stays.
+     - dc_linearity and dc_linearity_mismatch at every corner; tests/dc_inputs.test
+   * - 26
+     - The timer's delay follows R x Cox: at ss with low R and C the default delay is
+       15.06 ns and the timeout 21.9 ns, while the SDC took ff_cold (19.96 ns) as the
+       shortest.
+     - serious
+     - The timer is judged at ss_rc_low and ff_rc_high too. The timeout ramp runs
+       through poly and a long channel in series, 25.8 to 39.1 ns over every corner and
+       crossing; a fixed multiple of the settling ramp cannot meet 25 to 40 ns, since the
+       delay spreads 1.97 (three attempts in the failure notes). The SDC pairs each
+       timing library with its own corners' delays and settling.
+     - every row of signoff/timer.toml at seven corners; flow_setup_slack and
+       flow_hold_slack at four timing corners
+   * - 27
+     - The power bench's ngspice held about 16 GB: every kit MOSFET instance carries its
+       own copy of the model bins, and the logic as kit cells has 23,912 MOSFETs.
+     - serious
+     - The power bench simulates the logic's kit cells in parts, each in its own run
+       with the rest of the logic as the kit's gate-level Verilog in Icarus; the parts
+       whose inputs hold still run for their leakage without the macro.
+     - power and power_codes; peak memory of every run in doc/cpu_time.rst
+   * - 28
+     - The SDC's slow low phase of the step clock, 1.3 ns, was not the fastest decision:
+       0.75 ns at ss_cold for -500 LSB, 0.47 ns at ss_cold_hv.
+     - minor
+     - The low phase is the fastest decision plus STEP's lag less its clear, at each
+       corner and crossing, and STEP falls a stage sooner after CKC, only in the latch's
+       set state.
+     - the flow's pulse-width check at four timing corners; step rows of
+       signoff/timer.toml
+   * - 29
+     - No row bounded the comparator's threshold shift after a full-scale trial; at
+       ss_cold +0.5 LSB decided in 1.03 ns after +0.5 LSB but in 1.78 ns after -500 LSB.
+     - minor
+     - None in the circuit: the slower decision is READY waiting for DEC to change
+       (1.51 against 0.76 ns at ss_cold), and the shift is the preamplifier relaxing
+       from its saturated swing with its 1.2 ns time constant, 0.064 LSB at ss_cold
+       8.75 ns after a +-500 LSB trial.
+     - comparator_memory row of signoff/comparator.toml, at most 0.1 LSB, five corners

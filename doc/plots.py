@@ -89,7 +89,7 @@ def plot_corners(signoff, power, note, output):
     times = [figure_of(os.path.join(signoff, "spec", "dc", corner, "post.log"), "conversion_ns") for corner in CORNERS]
     powers = []
     for corner in CORNERS:
-        logs = glob.glob(os.path.join(signoff if corner == "tt" else power, "spec", "power", corner, "run.log"))
+        logs = glob.glob(os.path.join(signoff if corner == "tt" else power, "spec", "power", corner, "command.log"))
         if not logs:
             raise PlotError(f"no power run at {corner}")
         # a run that stopped before its figure is drawn as not measured, never as zero
@@ -102,7 +102,7 @@ def plot_corners(signoff, power, note, output):
     left.bar(CORNERS, times, color="tab:blue")
     left.axhline(700, color="tab:red", lw=1)
     left.set_ylabel("sample edge to DONE (ns)")
-    left.set_title("conversion time, worst of 16 (limit 700 ns)", fontsize=9)
+    left.set_title("conversion time, worst of 17 (limit 700 ns)", fontsize=9)
     right.bar(CORNERS, [value or 0.0 for value in powers], color="tab:green")
     right.axhline(600, color="tab:red", lw=1)
     right.set_ylabel("VDD and reference (uW)")

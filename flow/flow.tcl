@@ -87,9 +87,14 @@ foreach name {6_final.odb 6_final.spef} {
 # Time the routed layout one corner at a time
 # flow/timing.tcl reads the final database, its extracted parasitics, one corner's
 # Liberty and the project's SDC with its 5% derate.
+# Besides the slow and fast corners, the ss library at 1.76 V and the ff library at 1.65 V stand
+# for the crossings of each process with the other end of the supply, whose step clock and DEC
+# figures the SDC gives them.
 set corners [dict create \
     slow [file join $liberty sky130_fd_sc_hd__ss_n40C_1v60.lib] \
-    fast [file join $liberty sky130_fd_sc_hd__ff_n40C_1v95.lib]]
+    slow_hv [file join $liberty sky130_fd_sc_hd__ss_n40C_1v76.lib] \
+    fast [file join $liberty sky130_fd_sc_hd__ff_n40C_1v95.lib] \
+    fast_lv [file join $liberty sky130_fd_sc_hd__ff_100C_1v65.lib]]
 set setup {}
 set hold {}
 set pulse {}

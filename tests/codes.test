@@ -143,6 +143,35 @@ gain_error_pct = 0.0000
 conversion_ns = 348.00
 } -match glob
 
+test report-5 {a dc conversion after the linearity inputs counts for time, not for linearity} -body {
+    set conversions {}
+    foreach step {-480 -200 0 200 480} {
+        lappend conversions [list [expr {($step + 0.5) * $lsb}] [expr {512 + $step}] 300]
+    }
+    lappend conversions [list [expr {-31 * $lsb}] 475 410]
+    write_table $table $conversions
+    codes::report dc $table 1.8 6 5
+} -output {*inl_lsb = 0.0000
+gain_error_pct = 0.0000
+conversion_ns = 410.00
+} -match glob
+
+test report-6 {the same conversion among the linearity inputs counts} -body {
+    set conversions {}
+    foreach step {-480 -200 0 200 480} {
+        lappend conversions [list [expr {($step + 0.5) * $lsb}] [expr {512 + $step}] 300]
+    }
+    lappend conversions [list [expr {-31 * $lsb}] 475 410]
+    write_table $table $conversions
+    codes::report dc $table 1.8 6 6
+} -output {*inl_lsb = 11.7726
+*} -match glob
+
+test report-7 {more linearity inputs than conversions fail} -body {
+    write_table $table [list [list 0.0 512 250] [list 0.3 640 260] [list 0.6 768 270]]
+    codes::report dc $table 1.8 3 4
+} -returnCodes error -match glob -result {linearity needs between 3 and 3 conversions*}
+
 test report-3 {the code of the last conversion} -body {
     write_table $table [list [list 0.0 512 250] [list 0.3 640 260]]
     codes::report code $table 1.8 2

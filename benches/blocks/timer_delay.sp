@@ -131,18 +131,25 @@ let level = v(force3) gt half
 let force_pulses = force_pulses + mean(level[1,count-1] * (1 - level[0,count-2])) * (count - 1)
 
 * STEP: rises with READY, held to the next CKC; the shortest pulses are those of DELAY 1
+* STEP falls after that CKC rises by the clear time, which the step clock's low phase loses
 let step_lag = 0
 let step_lead = 1
 let step_width = 1
+let step_clear = -1
 foreach k 1 2 3 4
   let up = -1
   let down = -1
   let ready_up = -1
+  let ckc_next = -1
   meas tran up when v(step1)=half rise=$k
   meas tran down when v(step1)=half fall=$k
   meas tran ready_up when v(ready1)=half rise=$k
-  if up < 0 or down < 0 or ready_up < 0
+  meas tran ckc_next when v(ckc1)=half rise=1 td=up
+  if up < 0 or down < 0 or ready_up < 0 or ckc_next < 0
     let failed = failed + 1
+  end
+  if down - ckc_next > step_clear
+    let step_clear = down - ckc_next
   end
   if up - ready_up > step_lag
     let step_lag = up - ready_up
@@ -232,11 +239,12 @@ let budget_ns = first_d0_ns + 9 * delay_d0_ns + 10 * 13
 let step_width_ns = step_width * 1e9
 let step_lag_ns = step_lag * 1e9
 let step_lead_ns = step_lead * 1e9
+let step_clear_ns = step_clear * 1e9
 let measures_failed = failed
 print first_d0_ns first_d1_ns first_d2_ns first_d3_ns
 print delay_d0_ns delay_d1_ns delay_d2_ns delay_d3_ns ratio_d1 ratio_d2 ratio_d3 budget_ns
 print ckc_fall_ns rearm_ns ckc_after_done force_pulses
-print step_width_ns step_lag_ns step_lead_ns step_errors
+print step_width_ns step_lag_ns step_lead_ns step_clear_ns step_errors
 print idle_uw trial_pj conversion_uw measures_failed
 
 * report the simulator's own time

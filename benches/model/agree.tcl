@@ -2,7 +2,8 @@
 
 # Run after the dc bench's codes: on nominal devices, at each corner, the block simulations give
 # the model its parameters from this run's own header and cells, the model converts the sixteen
-# inputs that the transistors converted, and the largest code difference is printed.
+# linearity inputs that the transistors converted, and the largest code difference is printed.
+# The seventeenth input sits on a transition, where a code compares nothing.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root benches codes.tcl]
@@ -67,9 +68,10 @@ if {![file readable $parameters]} {
 
 # convert the transistors' inputs with the model, on the reset map and without noise
 set records [codes::conversions [codes::read_table [file join $directory codes.txt]] $vdd]
-if {[llength $records] != 16} {
-    agree::fail "[llength $records] transistor conversions, not 16"
+if {[llength $records] != 17} {
+    agree::fail "[llength $records] transistor conversions, not 17"
 }
+set records [lrange $records 0 15]
 set jobs [file join $work agree.jobs]
 set handle [open $jobs w]
 puts $handle "params $parameters\nnoise 0\nrange 0"

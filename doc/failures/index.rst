@@ -67,3 +67,10 @@ Each note below is a failure met while building the macro, with its cause and fi
    65-flow-setup-slow-corner
    66-logic-fault-hidden-by-exit-status
    67-model-reader-corner-line
+   68-memory-bench-metastable-start
+   69-dc-inputs-one-set
+   70-xspice-instance-connections
+   71-timeout-follows-r-cox
+   72-step-clock-at-the-rc-crossing
+   73-power-parts-cpu
+   74-quiet-part-start
