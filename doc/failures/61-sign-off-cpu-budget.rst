@@ -60,12 +60,21 @@ and the DAC's settling at every decision, which the time step has to follow, and
 analog part's 650 MOSFETs at every time point. conversion_cost and scan_cost stay on the
 pending list as unmet, with the totals of the last clean run in CPU time of the sign-off.
 
-The clean run of .ci/run on commit bbe1c12 (started at 00:16 UTC on 2026-12-25, exit 0) took
-297.5 CPU-minutes in 174 runs and 43.8 minutes on 8 cores. Its wall time fell because the
-macro's runs took every core with the block configurations beside them one run at a time, the
-power bench, now in seven parts of about 2.6 GB, started first, and nothing ran alone at the
-end but the OpenROAD flow, whose rows come last. Its CPU time fell by 68 CPU-minutes against
-the run of commit 4525373 with no cut to the benches (ripple 101.8 against 136.1, dc 84.5 with
-a seventeenth conversion against 99.7). Its cause was not measured: the timer's step clock
+A clean run of .ci/run at 00:16 UTC on 2026-12-25 (exit 0), on the benches of commit e2b7e7b
+less a tidy that left the power bench's parts the same byte for byte, took 297.5 CPU-minutes
+in 174 runs and 43.8 minutes on 8 cores. Its wall time fell because the macro's runs took
+every core with the block configurations beside them one run at a time, the power bench, now
+in seven parts of about 2.6 GB, started first, and nothing ran alone at the end but the
+OpenROAD flow, whose rows come last. Its CPU time fell by 68 CPU-minutes against the run of
+commit 4525373 with no cut to the benches (ripple 101.8 against 136.1, dc 84.5 with a
+seventeenth conversion against 99.7). Its cause was not measured: the timer's step clock
 changed in between, and two earlier clean runs of the same benches (commits ab01c0e and
-637de77) differed by about 4%. The 250 CPU-minute bar stays unmet.
+637de77) differed by about 4%.
+
+The clean run of .ci/run on commit e2b7e7b (started at 02:09 UTC on 2026-12-25, exit 0), on
+another machine of the same kind, read every figure the same to the last digit but took
+408.6 CPU-minutes in the same 174 runs (ripple 130.0, dc 125.6, convert 54.7, power 31.6)
+and 58.2 minutes on 8 cores, within 60 by less than 2 minutes. Each bench took 1.25 to 1.5
+times its CPU time of the run before; the cause was not measured. The OpenROAD flow started
+44 minutes into the run and ran alone for its last 4 minutes, and the planted faults' runs
+took 3.6 minutes after it. The 250 CPU-minute bar stays unmet.

@@ -28,7 +28,8 @@ with "Undefined parameter [crdlm5]" in the kit's models, whose parameters .if ev
 early. Each level is now one brace expression on the supply.
 
 The committed inputs were made on 2026-12-24 from model bench runs at tt, ss_cold and ff_hot
-(signoff sim, on the tree that became commit f05ce4f). In the run of .ci/run on commit bbe1c12
+(signoff sim); ``make dc-inputs`` on a clean clone of commit e2b7e7b wrote them again byte for
+byte on 2026-12-25. In the run of .ci/run on commit e2b7e7b
 the dc bench read 0.084, 0.168 and 0.134 LSB at tt, ss_cold and ff_hot, and 0.780 LSB in the
 worst of the three mismatch samples at tt, whose transfer the model does not give (extracted
 array).
