@@ -43,15 +43,12 @@ build/model/obj/Vmodel_bench: $(RTL) $(MODEL)
 	verilator --binary --timing -O3 -j 2 -Wall -Wno-fatal --top-module model_bench -Mdir build/model/obj $(RTL) $(MODEL) > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
 	@test -x $@
 
-# synthesised logic as kit cells
-synth: build/synth/andante_logic.spice
+# synthesised logic, the kit cells' netlist that the power bench cuts into parts
+synth: build/synth/andante_logic.json
 
 build/synth/andante_logic.json: $(RTL) flow/synth.tcl
 	@mkdir -p build/synth
 	LIBERTY=$(LIBERTY) SYNTH_OUT=build/synth yosys -q -l build/synth/yosys.log -c flow/synth.tcl
-
-build/synth/andante_logic.spice: build/synth/andante_logic.json flow/logic_spice.tcl spice/andante_logic_cosim.spice
-	tclsh flow/logic_spice.tcl $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice spice/andante_logic_cosim.spice $@
 
 # layout of the DAC array, painted by Magic into build/layout/
 .PHONY: layout

@@ -136,7 +136,7 @@ proc parts::read_netlist {json_path kit} {
     set netlist [json::json2dict [read_file $json_path "Yosys netlist"]]
     set module [dict get $netlist modules andante_logic]
 
-    # port bits are named after their port, as flow/logic_spice.tcl names them
+    # port bits are named after their port, as the co-simulated logic's subcircuit names them
     set names {}
     set ports {}
     dict for {port info} [dict get $module ports] {

@@ -15,6 +15,7 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root benches power power.tcl]
 source [file join $root benches codes.tcl]
+source [file join $root flow logic_parts.tcl]
 
 namespace eval bench {
     # parts of about 3,000 MOSFETs with the macro and 3,700 without it keep each run near
@@ -33,21 +34,15 @@ proc bench::fail {message} {
     exit 1
 }
 
+# files are read and written as the logic's parts are (flow/logic_parts.tcl)
 proc bench::read_file {path what} {
-    if {![file isfile $path] || ![file readable $path]} {
-        fail "no readable $what file $path"
+    if {[catch {parts::read_file $path $what} text]} {
+        fail $text
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     return $text
 }
 
-proc bench::write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+interp alias {} bench::write_file {} parts::write_file
 
 # The kit's Liberty of the corner's process nearest in temperature, then in supply
 proc bench::liberty {process vdd temp} {
@@ -155,14 +150,12 @@ proc bench::main {} {
     set liberty [liberty $env(SIGNOFF_PROCESS) $vdd $env(SIGNOFF_TEMP)]
     puts "power: boundary loads from [file tail $liberty]"
     set folder [file join $dir parts]
-    if {[catch {exec tclsh [file join $root flow logic_parts.tcl] \
-                    [file join $root build synth andante_logic.json] \
+    if {[catch {parts::main [file join $root build synth andante_logic.json] \
                     [file join $kit_cells spice sky130_fd_sc_hd.spice] [file join $kit_cells verilog] \
                     $liberty [file join $root spice andante_logic_cosim.spice] $held \
                     $moving_parts $quiet_parts $folder} message]} {
         fail "the logic's parts failed: $message"
     }
-    puts $message
     set summary [read_file [file join $folder parts.txt] "parts summary"]
     set kinds {}
     foreach line [split $summary "\n"] {
