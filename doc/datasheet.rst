@@ -87,8 +87,8 @@ more crossings of the ranges.
 Electrical characteristics
 --------------------------
 
-Figures come from the CI run, the run of .ci/run on a clean clone of commit e2b7e7b that
-started at 02:09 UTC on 2026-12-25 and ended with exit 0 after 58.2 minutes; all 28 rows of
+Figures come from the CI run, the run of .ci/run on a clean clone of commit 3d6aa78 that
+started at 03:15 UTC on 2026-12-25 and ended with exit 0 after 62.9 minutes; all 28 rows of
 the specification were met in it. Its macro benches simulated the drawn array's extraction in
 both sides, with the other analog blocks as schematics with estimated wire loads and the logic
 co-simulated from its RTL ("extracted array" below). Its model bench ran at tt, ss_cold and
@@ -297,8 +297,8 @@ comparator, sampling, timer, dac_array and macro configurations each ended SIGNO
 all 28 rows of the specification met and the four planted faults caught. The pending list,
 signoff/pending, still holds these items of the project's own:
 
-- conversion_cost. The sign-off took 408.6 CPU-minutes of ngspice against 250 in the CI run,
-  after four recorded cuts; the run took 58.2 minutes on 8 cores, within CI's 60, and its
+- conversion_cost. The sign-off took 430.2 CPU-minutes of ngspice against 250 in the CI run,
+  after four recorded cuts; the run took 62.9 minutes on 8 cores, over CI's 60, and its
   largest ngspice run peaked at 2,648 MB, within 4 GB. This is a cost of simulation, not a
   property of the silicon.
 - scan_cost. A scan-in of the 378-bit map costs about ten conversions of simulation time at a

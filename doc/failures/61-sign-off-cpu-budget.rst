@@ -77,4 +77,10 @@ another machine of the same kind, read every figure the same to the last digit b
 and 58.2 minutes on 8 cores, within 60 by less than 2 minutes. Each bench took 1.25 to 1.5
 times its CPU time of the run before; the cause was not measured. The OpenROAD flow started
 44 minutes into the run and ran alone for its last 4 minutes, and the planted faults' runs
-took 3.6 minutes after it. The 250 CPU-minute bar stays unmet.
+took 3.6 minutes after it. The next clean run, on commit 3d6aa78
+(03:15 UTC, exit 0), whose change against e2b7e7b leaves every deck and part the same byte for
+byte, again read every figure the same, in 430.2 CPU-minutes (ripple 154.5, dc 121.2, convert
+52.1, power 33.4) and 62.9 minutes, over CI's 60: the OpenROAD flow started 48 minutes in. At
+this machine's CPU time the 174 runs need about 54 minutes of 8 cores however they are
+packed, so the 60-minute bar, like the 250 CPU-minute bar, stays unmet until the CPU time is
+cut; the lever left is the shorter low phase of CLK.
