@@ -8,8 +8,10 @@ namespace eval codes {
 }
 
 # Read a table that ngspice's wrdata wrote with one scale and vector names
-proc codes::read_table {path} {
-    variable columns
+proc codes::read_table {path {columns ""}} {
+    if {$columns eq ""} {
+        set columns $codes::columns
+    }
     if {![file readable $path]} {
         error "no waveform file $path"
     }

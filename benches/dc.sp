@@ -7,8 +7,9 @@ vsup vdd_src 0 {vdd}
 vref vref_src 0 {vref}
 .include $ROOT/benches/dc_inputs.spice
 
-* 250 ns track phases, the first sample edge at 0.4 us, reset released at 0.1 us
-vclk s_clk 0 pulse({vdd} 0 400n 1n 1n 750n 1u)
+* 250 ns track phases and 362.5 ns low phases (1.63 MS/s), the first sample edge at 0.4 us,
+* reset released at 0.1 us
+vclk s_clk 0 pulse({vdd} 0 400n 1n 1n 362.5n 612.5n)
 vrst s_rst_n 0 pwl(0 0 100n 0 101n {vdd})
 vrange s_range 0 0
 vtest s_test 0 0
@@ -24,7 +25,16 @@ vsin s_sin 0 0
 .control
 set num_threads=1
 save v(clk) v(inp_src) v(inn_src) v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-tran 1n 17.15u 0 $max_step
+save v(refp) v(refn) v(xadc.ckc)
+tran 1n 10.5625u 0 $max_step
+
+* the reference at the macro's pins and the comparator clock, for the reference's recovery
+let refp = v(refp)
+let refn = v(refn)
+let ckc = v(xadc.ckc)
+set wr_singlescale
+set wr_vecnames
+wrdata reference.txt clk refp refn ckc
 .endc
 .include $ROOT/benches/write_codes.spice
 .end

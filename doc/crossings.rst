@@ -121,3 +121,30 @@ the last 1% of full scale clips.
      - 1022
      - 303 to 306 ns
 
+
+The dc bench, at its 612.5 ns CLK period (362.5 ns low), ran at the two crossings whose
+conversions are the slowest, ff_rc_high and ss_cold_hv, on 2026-12-25 (``signoff sim
+signoff/crossings/macro.toml dc --corner ff_rc_high,ss_cold_hv``, extracted array, adopted
+settings). Every one of the seventeen conversions raised DONE before CLK rose, and every code
+lies within the 4% gain allowance of its ideal code. Both crossings run at 1.98 V, so the deck
+takes ff_hot's inputs, which sit 0.4 LSB from ff_hot's transitions but not from these
+crossings' own, and the INL reads the quantiser as much as the transfer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Sample edge to DONE
+     - INL
+     - Gain error
+     - Reference departure at the comparator clocks
+   * - ff_rc_high
+     - 306.2 to 308.8 ns
+     - 0.530 LSB
+     - 1.48 %
+     - 0.081 mV (0.035 LSB at full scale)
+   * - ss_cold_hv
+     - 256.4 to 258.4 ns
+     - 0.394 LSB
+     - 1.27 %
+     - 0.028 mV (0.012 LSB at full scale)

@@ -91,8 +91,8 @@ part is not built yet, it says so.
    * - 11
      - A 1.05 us period visits only four ripple phases.
      - minor
-     - The ripple bench runs at a 1.0125 us period, 16 phases in 16
-       conversions.
+     - The ripple bench runs at a 612.5 ns period (1.0125 us before the
+       shorter low phase), 16 phases in 16 conversions either way.
      - supply_ripple row
    * - 12
      - In TEST the first decision was taken before the unit under test had

@@ -105,3 +105,20 @@ most 0.3 ns (0.13%). The adopted run's codes and times were those of the clean r
 at tt, to the last digit. The sign-off side of the target exits non-zero while the dc bench's
 model_agreement row has no model to read, so the target now checks that each side printed
 its sixteen codes instead of stopping there.
+
+The dc and ripple benches now run at a 612.5 ns CLK period (250 ns high, 362.5 ns low) in place
+of 1 us and 1.0125 us. ``signoff sim`` of the dc bench at tt on that deck (2026-12-25, the
+present tree, extracted array), once with the reference run's settings and once with the
+adopted ones, read the same seventeen codes (1,869 and 664 CPU-seconds, with other runs on the
+cores): 33, 97, 161, 225, 289, 353, 417, 481, 544, 608, 672, 736, 800, 864, 928 and 992 for the
+sixteen linearity inputs at tt and 480 for the input on a transition, with conversion times of
+239.3 to 241.4 ns and 239.2 to 241.2 ns, within 0.3 ns of each other. The reference's departure
+at the comparator clocks was 0.029 mV with the reference settings and 0.031 mV with the adopted
+ones.
+
+Trapezoidal integration with xtrtol 2 was tried again on the present macro. On the single bench
+at tt it took 14,836 transient iterations against 17,195 with gear, the code the same (641) and
+DONE 1.2 ns earlier. On whole benches at tt it moved codes: the dc bench read INL 1.076 LSB
+(0.084 with gear), with codes one away from gear's at two of the sixteen linearity inputs (354
+against 353, 607 against 608), and the ripple bench in RANGE 0 read 193 to 196 and 803 to 806
+where gear reads 195 and 804 every time, an error of 3 LSB against the row's 1. Gear stays.

@@ -48,11 +48,12 @@ set results [file join $work results sky130hd andante_logic base]
 set reports [file join $work reports sky130hd andante_logic base]
 set log [file join $work flow.log]
 
-# Run the stock flow on two threads
+# Run the stock flow on four threads
+# The routed database came out the same byte for byte on two threads and on four.
 puts "flow: stock flow in $flow_home, work folder $work, log $log"
 flush stdout
 set command [list make -C $flow_home DESIGN_CONFIG=[file join $flow andante_logic.mk] \
-    WORK_HOME=$work NUM_CORES=2 finish]
+    WORK_HOME=$work NUM_CORES=4 finish]
 set channel [open [list | {*}$command 2>@1] r]
 set output [open $log w]
 while {[gets $channel line] >= 0} {
@@ -105,7 +106,7 @@ dict for {corner library} $corners {
     set ::env(TIMING_SPEF) [file join $results 6_final.spef]
     set ::env(TIMING_SDC) [file join $flow andante_logic.sdc]
     set timing_log [file join $work timing_$corner.log]
-    if {[catch {exec openroad -threads 2 -no_init -no_splash -exit [file join $flow timing.tcl] > $timing_log 2>@1} message]} {
+    if {[catch {exec openroad -threads 4 -no_init -no_splash -exit [file join $flow timing.tcl] > $timing_log 2>@1} message]} {
         fail "timing at the $corner corner failed ($message); see $timing_log"
     }
     set handle [open $timing_log]

@@ -23,6 +23,8 @@ namespace eval dc_inputs {
     variable full_scale_share 0.95
     variable common_mode 0.6
     variable supply_test {ss_cold {vdd < 1.7} ff_hot {vdd > 1.9} tt {}}
+    variable first_change 762.5
+    variable period 612.5
 }
 
 proc dc_inputs::fail {message} {
@@ -131,6 +133,8 @@ proc dc_inputs::sides {inputs} {
 # One PWL source whose every level picks its corner's value by the supply
 proc dc_inputs::pwl_source {name node sets} {
     variable supply_test
+    variable first_change
+    variable period
     set levels {}
     set count [llength [lindex $sets 1]]
     for {set index 0} {$index < $count} {incr index} {
@@ -142,11 +146,12 @@ proc dc_inputs::pwl_source {name node sets} {
         }
         lappend levels "{$expression}"
     }
+    # change the input as CLK rises, so that each level is held from one track phase to the next
     set points [list 0 [lindex $levels 0]]
-    set time 1150
+    set time $first_change
     foreach previous [lrange $levels 0 end-1] value [lrange $levels 1 end] {
-        lappend points ${time}n $previous [expr {$time + 1}]n $value
-        incr time 1000
+        lappend points [format %gn $time] $previous [format %gn [expr {$time + 1}]] $value
+        set time [expr {$time + $period}]
     }
     set lines [list "$name $node 0 pwl("]
     foreach {time level} $points {

@@ -40,6 +40,20 @@ Attempts, each recorded with its run:
    and two charge tolerances; each edge at the pins costs about 50 time points of the whole
    macro whatever the clock rate, so the scan-in stays at about seven conversions in the
    TEST bench and ten in the convert bench of the clean run (scan_cost on the pending list).
+6. The low phase of CLK: the dc and ripple benches run at a 612.5 ns period (250 ns high,
+   362.5 ns low, 1.63 MS/s) in place of 1 us and 1.0125 us, which the datasheet now states as
+   supported at DELAY 0. The ripple bench keeps its 16 ripple phases and the aggressor's edge
+   phase (612.5 ns is 3 1/16 ripple periods, and steps the aggressor by 212.5 ns as 1.0125 us
+   did), so each conversion and its track phase see the same disturbance as before. Scratch
+   copies at tt, four dc conversions and six ripple conversions, took 63,972 and 96,668
+   transient iterations against 67,477 and 102,255, 5.2% and 5.5% fewer, with the same codes.
+   The cut is small because the idle time cost little: one conversion of the single bench at
+   tt took 14,219 iterations from the sample edge to 300 ns after it and 900 more for the
+   450 ns of idle after that, two iterations a nanosecond at the 1 ns largest step against
+   about fifty during the decisions.
+7. Trapezoidal integration with xtrtol 2, tried again on the present macro: 14% fewer
+   iterations on one conversion, but it moved the dc bench's codes and the ripple bench's
+   (Simulator settings), so gear stays.
 
 Measured: the clean run of .ci/run on commit ab01c0e (empty HOME, started at 05:43 UTC on
 2026-12-24, exit 0) took 292.6 CPU-minutes of ngspice in 123 runs and 71 minutes on 8 cores
