@@ -50,7 +50,7 @@ a sky130_fd_sc_hd buffer, and every digital pin switches at VDD levels.
    "VDD, VSS", "supply", "power", "1.62 to 1.98 V, shared with the MCU logic"
    "VREFP, VREFN", "reference", "analog", "1.2 V and its return. Keep VREFN separate from VSS up to the pins."
    "VINP, VINN", "input", "analog", "0 to 1.2 V each, common mode 0.6 V"
-   "CLK", "input", "sampling clock", "1 MHz. High tracks (250 to 300 ns), the falling edge samples, low (700 ns or more) converts."
+   "CLK", "input", "sampling clock", "1 MHz. High tracks (250 to 300 ns), the falling edge samples, low (700 ns or more; 362.5 ns or more at DELAY 0) converts."
    "RST_N", "input", "asynchronous", "Active low. Hold it low while the supplies ramp. It loads the reset map and holds the switches off so that their boost capacitors charge."
    "RANGE", "input", "static, changed while CLK is high", "0 gives 10 bits over 2.4 Vpp, 1 gives 9 bits over 1.2 Vpp"
    "TEST", "input", "static, changed while CLK is high", "Weight measurement. It works as RANGE 1 and steps the unit coded 7."
@@ -82,20 +82,21 @@ more crossings of the ranges.
    "Input common mode", "", "0.6", "", "V", "Every bench and the model run at 0.6 V only"
    "Differential input, RANGE 0", "-1.2", "", "1.2", "V", "Codes saturate inside full scale by the gain error"
    "Differential input, RANGE 1", "-0.6", "", "0.6", "V", ""
-   "Sample rate", "", "1", "", "MS/s", "CLK high 250 to 300 ns, low 700 ns or more"
+   "Sample rate", "", "1", "1.63", "MS/s", "CLK high 250 to 300 ns, low 700 ns or more at any DELAY code; at DELAY 0 low 362.5 ns or more, 1.63 MS/s with a 250 ns track phase (see CLK and reset)"
 
 Electrical characteristics
 --------------------------
 
-Figures come from the CI run, the run of .ci/run on a clean clone of commit 3d6aa78 that
-started at 03:15 UTC on 2026-12-25 and ended with exit 0 after 62.9 minutes; all 28 rows of
-the specification were met in it. Its macro benches simulated the drawn array's extraction in
-both sides, with the other analog blocks as schematics with estimated wire loads and the logic
-co-simulated from its RTL ("extracted array" below). Its model bench ran at tt, ss_cold and
-ff_hot, each time simulating the block parameters at its corner with the drawn array's
-extraction and the other blocks as schematics ("model runs" below). Power at ss_cold and
-ff_hot comes from the power corner run, ``signoff sim`` of the power bench at those corners on
-commit e2b7e7b, outside CI. Min and max are the least and greatest figure over the corners,
+Figures come from the CI run, the run of .ci/run on a clean clone of commit aecf54d that
+started at 07:32 UTC on 2026-12-25 and ended with exit 0 after 41.7 minutes; all 29 rows of the
+macro's table were met in it. Its dc and ripple benches sample at 1.63 MS/s (a 612.5 ns period,
+250 ns high), every other macro bench at 1 MS/s. Its macro benches simulated the drawn array's
+extraction in both sides, with the other analog blocks as schematics with estimated wire loads
+and the logic co-simulated from its RTL ("extracted array" below). Its model bench ran at tt,
+ss_cold and ff_hot, each time simulating the block parameters at its corner with the drawn
+array's extraction and the other blocks as schematics ("model runs" below). Power at ss_cold
+and ff_hot comes from the power corner run, ``signoff sim`` of the power bench at those corners
+on commit e2b7e7b, outside CI. Min and max are the least and greatest figure over the corners,
 typ is tt.
 
 .. csv-table::
@@ -103,15 +104,16 @@ typ is tt.
    :widths: 18, 24, 10, 12, 10, 10, 16
 
    "Conversion time", "CLK falling edge to DONE, worst of 17", "224.3 ns (ss_cold)", "241.2 ns", "234.5 ns (ff_hot)", "700 ns max", "CI run, extracted array"
-   "INL", "16 DC inputs at code centres, reset map, no trim, end-point line", "0.084 LSB (tt)", "0.084 LSB", "0.168 LSB (ss_cold)", "2 LSB max", "CI run, extracted array"
-   "INL with kit mismatch", "the same, tt, three fixed seeds", "0.084 LSB", "0.084 LSB (median of 3)", "0.780 LSB", "2 LSB max", "CI run, extracted array"
+   "INL", "16 DC inputs at code centres, reset map, no trim, end-point line, 1.63 MS/s", "0.084 LSB (tt)", "0.084 LSB", "0.835 LSB (ss_cold, see below)", "2 LSB max", "CI run, extracted array"
+   "INL with kit mismatch", "the same, tt, three fixed seeds", "0.084 LSB", "0.084 LSB (median of 3)", "0.992 LSB (reads the quantiser, see below)", "2 LSB max", "CI run, extracted array"
    "Gain error", "slope of the end-point line against 2.34 mV, magnitude", "1.10 % (ss_cold)", "1.51 %", "1.90 % (ff_hot)", "4 % max", "CI run, extracted array"
    "DC code error", "both ranges, scrambled map, beyond the gain allowance", "0 LSB", "0 LSB", "0 LSB", "2 LSB max", "CI run, extracted array"
    "Running code error", "125 kHz sine at 1 MS/s, beyond the gain allowance", "", "0 LSB", "", "2 LSB max, tt", "CI run, extracted array"
    "Start-up error", "first two conversions after the supplies ramp from zero", "0 LSB", "0 LSB", "0 LSB", "2 LSB max", "CI run, extracted array"
-   "Supply ripple error", "30 mVpp at 5 MHz and switching logic, both ranges, against quiet codes", "0 LSB (ff_hot)", "0 LSB", "1 LSB (ss_cold, at the limit)", "1 LSB max", "CI run, extracted array"
+   "Supply ripple error", "30 mVpp at 5 MHz and switching logic, both ranges, against quiet codes, 1.63 MS/s", "0 LSB (ff_hot)", "0 LSB", "1 LSB (ss_cold, at the limit)", "1 LSB max", "CI run, extracted array"
    "Comparator noise", "input referred, .noise estimate on the preamplifier, latch left out", "0.173 LSB rms (ss_cold)", "0.202 LSB rms", "0.246 LSB rms (ff_hot)", "0.45 max (stretch 0.3)", "CI run, schematic"
    "Power", "1 MS/s, VDD and reference with the ladders, logic as 2,063 kit cells", "110.7 uW (ss_cold: 51.6 VDD, 59.1 reference; power corner run)", "141.9 uW (77.9 VDD with 21.7 in the logic, 64.0 reference)", "190.6 uW (ff_hot: 119.4 VDD, 71.1 reference; power corner run)", "600 uW max, tt", "CI run and power corner run, extracted array"
+   "Reference recovery", "reference at the pins at every comparator clock and later sample edge of the dc bench, against its level at the first sample edge, as a code error at full scale", "0.012 LSB (ss_cold)", "0.013 LSB", "0.034 LSB (ff_hot)", "0.25 LSB max", "CI run, extracted array"
    "Array settling", "drawn array on its own", "", "", "0.017 LSB (ss_cold)", "0.25 LSB max", "CI run, extracted layout"
    "INL after reassignment", "searched map, transitions with noise off, worst of 20 draws, either range", "0.1476 LSB (ss_cold)", "0.1517 LSB (draw 16, RANGE 0)", "0.1558 LSB (ff_hot)", "1 LSB max (stretch 0.5)", "model runs"
    "INL before reassignment", "reset map, the same", "0.1476 LSB (ss_cold)", "0.1517 LSB", "0.1558 LSB (ff_hot)", "printed beside it", "model runs"
@@ -119,6 +121,15 @@ typ is tt.
    "SNDR, RANGE 1", "the same", "52.93 dB (ff_hot)", "53.64 dB", "54.00 dB (ss_cold)", "49 dB min", "model runs"
    "Weight estimate error", "rms over 126 units, each side's mean taken out, worst of 20 draws", "0.0216 LSB (ss_cold)", "0.0231 LSB", "0.0258 LSB (ff_hot)", "none", "model runs"
    "Model against transistors", "largest code difference on the 16 DC linearity inputs", "0 LSB", "0 LSB (all 16 codes equal)", "0 LSB", "1 LSB max, tt", "CI run, dc bench's agreement step; model against extracted array"
+
+The INL at ss_cold carries one code that the simulator's step history decides. At the
+input near the centre of code 166 the last decision is taken on -0.36 LSB, and with the
+sign-off's simulator settings the latch's regeneration is integrated in steps of about twice
+its time constant, so that decision came out positive in the CI run (code 163). The same
+conversion with the reference run's settings reads 162, and with 162 the other fifteen codes
+give 0.168 LSB (:doc:`failures/75-last-decision-turned-by-the-time-step`). The INL of mismatch
+sample 2 reads the quantiser: the sample's offset (its lowest code reads 27 where the nominal
+devices read 33) moves every transition, so some of its inputs sit near one.
 
 In every model run the search's keep rule kept the reset map in all 20 draws, so the INL after
 reassignment equals the INL before it in every draw: with this array's spread, no searched map
@@ -169,9 +180,21 @@ Supply
 
 CLK and reset
    CLK must stay high for 250 to 300 ns and low for 700 ns or more, a duty of 25 to 30 % at
-   1 MHz. Every macro bench tracks for 250 ns. Hold RST_N low while the supplies ramp. The
-   startup bench ramps the supplies in 2 us with CLK high, releases RST_N at 3 us and samples
-   at 3.4 us. Change RANGE and TEST only while CLK is high.
+   1 MHz. At DELAY 0 the low phase may be as short as 362.5 ns, so that with a 250 ns track phase
+   the macro samples at 1.63 MS/s (a 612.5 ns period). The dc and ripple benches run at that
+   rate, and every other macro bench at 1 MS/s. At DELAY 0 the longest conversion, sample edge
+   to DONE, was 308.8 ns, in the dc bench at ff with high resistors and capacitors (1.98 V, 85
+   C, ``signoff sim signoff/crossings/macro.toml dc --corner ff_rc_high``, outside CI,
+   extracted array), 54 ns before CLK rises; that crossing's timeout of 39.1 ns leaves room for
+   one forced decision. The reference recovers within the shorter low phase: in the dc bench of
+   the CI run the differential reference at the macro's pins departed from its level at the
+   first sample edge by at most 0.5 uV (tt) at the later sample edges and 0.079 mV (ff_hot) at
+   the comparator clocks (reference_recovery, 0.034 LSB at ff_hot as a code error at full
+   scale, 0.25 LSB max). Power is stated at 1 MS/s; at 1.63 MS/s the share that scales with the
+   rate (the unit drivers, the logic and the comparator's clocked part) rises with it, and no
+   power bench has run at that rate. Every macro bench tracks for 250 ns. Hold RST_N low while
+   the supplies ramp. The startup bench ramps the supplies in 2 us with CLK high, releases
+   RST_N at 3 us and samples at 3.4 us. Change RANGE and TEST only while CLK is high.
 
 Scan
    The logic's constraints (flow/andante_logic.sdc) set the scan timing below; the flow bench
@@ -294,11 +317,11 @@ What is signed off
 
 Only a sign-off run whose last line reads SIGNOFF PASS signs the macro off. In the CI run the
 comparator, sampling, timer, dac_array and macro configurations each ended SIGNOFF PASS, with
-all 28 rows of the specification met and the four planted faults caught. The pending list,
+all 29 rows of the macro's table met and the four planted faults caught. The pending list,
 signoff/pending, still holds these items of the project's own:
 
-- conversion_cost. The sign-off took 430.2 CPU-minutes of ngspice against 250 in the CI run,
-  after four recorded cuts; the run took 62.9 minutes on 8 cores, over CI's 60, and its
+- conversion_cost. The sign-off took 296.4 CPU-minutes of ngspice against 250 in the CI run,
+  after five recorded cuts; the run took 41.7 minutes on 8 cores, within CI's 60, and its
   largest ngspice run peaked at 2,648 MB, within 4 GB. This is a cost of simulation, not a
   property of the silicon.
 - scan_cost. A scan-in of the 378-bit map costs about ten conversions of simulation time at a

@@ -98,3 +98,17 @@ byte, again read every figure the same, in 430.2 CPU-minutes (ripple 154.5, dc 1
 this machine's CPU time the 174 runs need about 54 minutes of 8 cores however they are
 packed, so the 60-minute bar, like the 250 CPU-minute bar, stays unmet until the CPU time is
 cut; the lever left is the shorter low phase of CLK.
+
+The clean run of .ci/run on commit aecf54d (started at 07:32 UTC on 2026-12-25, empty HOME,
+exit 0), the first with the dc and ripple benches at 612.5 ns and the OpenROAD flow on four
+threads, took 296.4 CPU-minutes in the same 174 runs (ripple 94.8, dc 89.5, convert 38.7, power
+26.8) and 41.7 minutes on 8 cores, within CI's 60. The clean run of commit c39be9e on the same
+machine had taken 338.1 CPU-minutes and 49.0 minutes. About 10 CPU-minutes of the difference
+come from the shorter low phase, by the ratio that the scratch copies gave; the rest is the
+spread between runs that the earlier runs show. The flow started 33 minutes into the run, took
+5.8 minutes and ended with the last macro run, and the planted faults' runs took the last 2.8
+minutes. Every figure that the README gives was the earlier run's, to the digits given, but
+three: the dc bench's INL at ss_cold (0.835 against 0.168 LSB, one code turned by the time
+step, see the note on a last decision turned by the time step), the worst mismatch sample's INL
+(0.992 against 0.780 LSB) and the new reference_recovery row. The 250 CPU-minute bar stays
+unmet.

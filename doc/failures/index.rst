@@ -74,3 +74,4 @@ Each note below is a failure met while building the macro, with its cause and fi
    72-step-clock-at-the-rc-crossing
    73-power-parts-cpu
    74-quiet-part-start
+   75-last-decision-turned-by-the-time-step
