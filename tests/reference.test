@@ -69,6 +69,24 @@ test recovery-4 {one conversion is not enough} -body {
     reference::recovery [codes::read_table $table $reference::columns] 1.8
 } -returnCodes error -result {1 sample edges; recovery needs two or more}
 
+test recovery-5 {the comparator clock counts at its rising edge, not its falling one} -body {
+    # the reference departs by 3 mV only while the clock is high, after its rising edge
+    set handle [open $table w]
+    puts $handle "time clk refp refn ckc"
+    foreach row {
+        {0 1.8 1.3 0.1 0} {250e-9 1.8 1.3 0.1 0} {250.2e-9 0 1.3 0.1 0}
+        {269.9e-9 0 1.3 0.1 0} {270.1e-9 0 1.3 0.1 1.8} {270.5e-9 0 1.303 0.1 1.8}
+        {271.0e-9 0 1.303 0.1 0} {271.5e-9 0 1.3 0.1 0}
+        {862.5e-9 1.8 1.3 0.1 0} {862.7e-9 0 1.3 0.1 0} {900e-9 0 1.3 0.1 0}
+    } {
+        puts $handle $row
+    }
+    close $handle
+    lassign [reference::recovery [codes::read_table $table $reference::columns] 1.8] \
+        quiet samples clocks sample_error decision_error
+    format "%d %d %.2f %.2f" $samples $clocks [expr {$sample_error * 1e3}] [expr {$decision_error * 1e3}]
+} -result {2 1 0.00 0.00}
+
 test read-1 {a missing file fails} -body {
     reference::report [file join $directory nothing.txt] 1.8
 } -returnCodes error -match glob -result {no waveform file*}
