@@ -96,7 +96,7 @@ and the logic co-simulated from its RTL ("extracted array" below). Its model ben
 ss_cold and ff_hot, each time simulating the block parameters at its corner with the drawn
 array's extraction and the other blocks as schematics ("model runs" below). Power at ss_cold
 and ff_hot comes from the power corner run, ``signoff sim`` of the power bench at those corners
-on commit e2b7e7b, outside CI. Min and max are the least and greatest figure over the corners,
+on commit aecf54d, outside CI. Min and max are the least and greatest figure over the corners,
 typ is tt.
 
 .. csv-table::
@@ -363,7 +363,7 @@ runs named in their captions.
 
 .. figure:: plot_corners.png
 
-   Conversion time (worst of 17 in the dc bench) and power at 1 MS/s at ss_cold, tt and ff_hot,
+   Conversion time (worst of 17 in the dc bench, at 1.63 MS/s) and power at 1 MS/s at ss_cold, tt and ff_hot,
    from the dc and power benches of the CI run and the power corner run (extracted array, other
    blocks as schematics, logic as kit cells in the power bench).
 

@@ -53,7 +53,7 @@ The figures below were read from the run of .ci/run on a clean clone of commit a
 
 The block budgets (switch, clock, DAC and ladder settling, preamp, latch, bias, timer, unit mismatch) have their own rows in signoff/sampling.toml, signoff/comparator.toml and signoff/timer.toml, met at tt, ss_cold, ff_hot, ss_hot and ff_cold, and the timer's at ss_rc_low and ff_rc_high too (the process corners against low and high resistors and capacitors); doc/crossings.rst gives the runs at more crossings. Among them, the comparator's threshold moves by at most 0.064 LSB 8.75 ns after a full-scale decision (comparator_memory, ss_cold, schematic), and the timeout reads 25.8 to 39.1 ns over the timer's seven corners (31.9 ns at tt). The unit capacitance sigma from kit mismatch is 0.095% and 0.081% for two seeds (128 units, dac_unit_sigma, schematic, in the run named above). The drawn array's units have a mean capacitance to the top plate of 56.56 fF, their ratios to the mean run from 0.99938 to 1.00057, and the largest systematic spread, edge against centre, is -0.034% (``make unit-caps`` on the layout of commit ab01c0e, extracted layout).
 
-Outside CI, the power bench on commit e2b7e7b read 110.7 uW at ss_cold and 190.6 uW at ff_hot (``signoff sim signoff/adc.toml power``, extracted array, logic as kit cells), each conversion's code right.
+Outside CI, the power bench on commit aecf54d read 110.7 uW at ss_cold and 190.6 uW at ff_hot, as on commit e2b7e7b before it (``signoff sim signoff/adc.toml power``, extracted array, logic as kit cells), each conversion's code right.
 
 ## Getting started
 
