@@ -125,9 +125,9 @@ typ is tt.
 The INL at ss_cold carries one code that the simulator's step history decides. At the
 input near the centre of code 166 the last decision is taken on -0.36 LSB, and with the
 sign-off's simulator settings the latch's regeneration is integrated in steps of about twice
-its time constant, so that decision came out positive in the CI run (code 163). The same
-conversion with the reference run's settings reads 162, and with 162 the other fifteen codes
-give 0.168 LSB (:doc:`failures/75-last-decision-turned-by-the-time-step`). The INL of mismatch
+its time constant, so that decision came out positive in the CI run (code 163). The whole dc
+bench at ss_cold with the reference run's settings read the same sixteen codes but that one,
+162, and an INL of 0.168 LSB (:doc:`failures/75-last-decision-turned-by-the-time-step`). The INL of mismatch
 sample 2 reads the quantiser: the sample's offset (its lowest code reads 27 where the nominal
 devices read 33) moves every transition, so some of its inputs sit near one.
 

@@ -123,7 +123,9 @@ DONE 1.2 ns earlier. On whole benches at tt it moved codes: the dc bench read IN
 against 353, 607 against 608), and the ripple bench in RANGE 0 read 193 to 196 and 803 to 806
 where gear reads 195 and 804 every time, an error of 3 LSB against the row's 1. Gear stays.
 
-The reference run has been made at tt only. At ss_cold the adopted settings turned one last
-decision of the dc bench, on a residue of -0.36 LSB, that the reference run's settings resolve
-the other way (A last decision turned by the time step, in doc/failures). A chgtol of 1e-15
-resolved it too, at 45 to 48% more transient iterations, and is not adopted.
+``make reference`` runs at tt. The dc bench at ss_cold was run once with the reference settings
+too (2026-12-25, aecf54d's deck): it read the sixteen codes of the clean run of .ci/run on
+aecf54d but one, whose last decision, on a residue of -0.36 LSB, the adopted settings had
+turned, so its INL was 0.168 LSB against the clean run's 0.835 (A last decision turned by the
+time step, in doc/failures). A chgtol of 1e-15 resolved it too, at 45 to 48% more transient
+iterations, and is not adopted.

@@ -29,8 +29,8 @@ Fix: none adopted yet. A tighter setting for every macro bench costs about half 
 again, which the sign-off's budget does not hold, and would have to pass the reference run on
 every bench. Until then a code whose last decision sits within about 0.4 LSB of its threshold
 at ss_cold can move by one between runs with different step histories, and the transistor
-INL figures at ss_cold carry that uncertainty. Here it made the figure larger: with 162, the
-code that the reference settings give at that input, the other fifteen codes of the same run
-give 0.168 LSB. The supply_ripple row at
+INL figures at ss_cold carry that uncertainty. Here it made the figure larger: the whole dc bench
+at ss_cold with the reference run's settings (``signoff sim`` on aecf54d's deck, 2,693
+CPU-seconds) read the CI run's sixteen codes but that one, 162, and an INL of 0.168 LSB. The supply_ripple row at
 ss_cold, met at its limit of 1 LSB, rests on last decisions of the same kind; its conversions
 have not been run with the reference settings.

@@ -130,7 +130,7 @@ The pending list, signoff/pending, names every row that is not met and every par
 - A scan-in of the map costs about seven conversions of simulation time in the TEST bench and ten in the convert bench of the clean run, over the two planned: every edge at the pins costs the whole macro about 50 time points.
 - The whole sign-off took 296.4 CPU-minutes of ngspice in 174 runs in the run named under Results, over its budget of 250 (doc/cpu_time.rst; doc/failures/61-sign-off-cpu-budget.rst records the cuts tried), and .ci/run took 41.7 minutes on 8 cores, within its 60, with every macro run sharing every core and the power bench first, in seven parts. The dc and ripple benches convert at 1.63 MS/s, which cut their transient iterations by about 5% in scratch copies at tt (about 10 CPU-minutes of the sign-off), and the OpenROAD flow runs on four threads, the routed database the same byte for byte as on two: it took 5.8 minutes in that run, starting 33 minutes in, and ended with the last macro runs; the planted faults' runs took the last 2.8 minutes. The CPU time of the same benches has moved by up to 45% between clean runs on machines of this kind (297.5 to 430.2 CPU-minutes on 2026-12-25 before the cut, and 338.1 in the clean run of commit c39be9e on this machine), and the wall time moves with it; the cause of the spread was not measured.
 - The power bench runs the synthesised logic as kit cells a part at a time, each part in its own ngspice run on its own supply, with the rest of the logic as the kit's gate-level Verilog in Icarus (benches/power/run.tcl). Three parts whose cells move run while the macro converts, and their codes are checked; four quiet parts (the map register and what decodes it alone, whose inputs hold still) run for their leakage without the macro. Each run peaks near 2.6 GB. The energy of the gate-level part's own edges is not simulated: each net that a simulated part drives into it carries the input capacitance of the pins it feeds, so every edge is counted once, in the part that drives it.
-- At ss_cold the sign-off's simulator settings integrate the latch's regeneration in steps of about twice its time constant, so a last decision on a residue of about a third of an LSB can go either way with the step history: in the run named under Results one dc code at ss_cold read 163 where the reference run's settings read 162, which took the INL from 0.168 to 0.835 LSB (doc/failures/75-last-decision-turned-by-the-time-step.rst). A chgtol of 1e-15 resolves it at about 45% more CPU time and is not adopted; the ripple row at ss_cold, met at its limit, has not been rerun with the reference settings.
+- At ss_cold the sign-off's simulator settings integrate the latch's regeneration in steps of about twice its time constant, so a last decision on a residue of about a third of an LSB can go either way with the step history: in the run named under Results one dc code at ss_cold read 163 where the whole dc bench with the reference run's settings read 162 and the other fifteen codes the same, which took the INL from 0.168 to 0.835 LSB (doc/failures/75-last-decision-turned-by-the-time-step.rst). A chgtol of 1e-15 resolves it at about 45% more CPU time and is not adopted; the ripple row at ss_cold, met at its limit, has not been rerun with the reference settings.
 - The conversion that the power bench measures sits on the transition of codes 700 and 701 and reads 703 for ideal 700 in every run, the macro's 1.5% gain at tt, with DONE after 241 ns.
 - The step clock's low phase leaves the logic's flops 0.027 ns of pulse-width slack at the ss library of 1.76 V and 0.063 ns at the slow corner (doc/failures/72-step-clock-at-the-rc-crossing.rst).
 
