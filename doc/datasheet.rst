@@ -129,7 +129,10 @@ its time constant, so that decision came out positive in the CI run (code 163). 
 bench at ss_cold with the reference run's settings read the same sixteen codes but that one,
 162, and an INL of 0.168 LSB (:doc:`failures/75-last-decision-turned-by-the-time-step`). The INL of mismatch
 sample 2 reads the quantiser: the sample's offset (its lowest code reads 27 where the nominal
-devices read 33) moves every transition, so some of its inputs sit near one.
+devices read 33) moves every transition, so some of its inputs sit near one. The supply ripple
+error of 1 LSB at ss_cold is of the same kind as the INL's moved code: the ripple bench at
+ss_cold in RANGE 0 with the reference run's settings read the two quiet codes at all eighteen
+conversions (0 LSB); RANGE 1 has not been run with those settings.
 
 In every model run the search's keep rule kept the reset map in all 20 draws, so the INL after
 reassignment equals the INL before it in every draw: with this array's spread, no searched map

@@ -29,7 +29,7 @@ The figures below were read from the run of .ci/run on a clean clone of commit a
 |---|---|---|---|---|
 | power at 1.8 V and 1 MS/s, reference and ladders included, logic as kit cells | at most 600 uW | 141.9 uW (77.9 uW from VDD, of which 21.7 uW in the logic, and 64.0 uW from the reference) | tt | extracted array, logic as 2,063 kit cells in seven parts |
 | power_codes (the project's own row): the power bench's conversions with the synthesised logic as kit cells | at most 2 LSB | 0 LSB (703 for ideal 700 in each of three runs, DONE after 241 ns) | tt | the same run |
-| supply_ripple: 30 mVpp at 5 MHz and the aggressor, distance from quiet codes, at 1.63 MS/s | at most 1 LSB | 1 LSB at ss_cold in both ranges, met at the limit; 0 LSB at tt and ff_hot | tt, ss_cold, ff_hot, both ranges | extracted array |
+| supply_ripple: 30 mVpp at 5 MHz and the aggressor, distance from quiet codes, at 1.63 MS/s | at most 1 LSB | 1 LSB at ss_cold in both ranges, met at the limit, where the reference settings read 0 LSB in RANGE 0 (see Known limits); 0 LSB at tt and ff_hot | tt, ss_cold, ff_hot, both ranges | extracted array |
 | aggressor strength (the project's own rows): peak and rms supply current, VDD and VSS bounce | at least 0.3 mA, 0.043 mA, 0.99 mV, 1.03 mV | 1.30 mA, 0.056 mA, 1.85 mV, 2.01 mV | tt | extracted array, the macro held in reset while the aggressor switches |
 | dc_linearity: 16 DC inputs at code centres, distance from the end-point line, at 1.63 MS/s | at most 2 LSB | 0.835 LSB (tt 0.084, ff_hot 0.134); one code at ss_cold is a decision that the simulator's step history turns, see Known limits | ss_cold | extracted array |
 | dc_linearity_mismatch: the same with kit mismatch | at most 2 LSB | 0.992 LSB (0.084 in the other two); this sample's offset (its lowest code reads 27 where the nominal devices read 33) moves every transition, so the figure reads the quantiser | tt, worst of 3 samples | extracted array |
@@ -130,7 +130,7 @@ The pending list, signoff/pending, names every row that is not met and every par
 - A scan-in of the map costs about seven conversions of simulation time in the TEST bench and ten in the convert bench of the clean run, over the two planned: every edge at the pins costs the whole macro about 50 time points.
 - The whole sign-off took 296.4 CPU-minutes of ngspice in 174 runs in the run named under Results, over its budget of 250 (doc/cpu_time.rst; doc/failures/61-sign-off-cpu-budget.rst records the cuts tried), and .ci/run took 41.7 minutes on 8 cores, within its 60, with every macro run sharing every core and the power bench first, in seven parts. The dc and ripple benches convert at 1.63 MS/s, which cut their transient iterations by about 5% in scratch copies at tt (about 10 CPU-minutes of the sign-off), and the OpenROAD flow runs on four threads, the routed database the same byte for byte as on two: it took 5.8 minutes in that run, starting 33 minutes in, and ended with the last macro runs; the planted faults' runs took the last 2.8 minutes. The CPU time of the same benches has moved by up to 45% between clean runs on machines of this kind (297.5 to 430.2 CPU-minutes on 2026-12-25 before the cut, and 338.1 in the clean run of commit c39be9e on this machine), and the wall time moves with it; the cause of the spread was not measured.
 - The power bench runs the synthesised logic as kit cells a part at a time, each part in its own ngspice run on its own supply, with the rest of the logic as the kit's gate-level Verilog in Icarus (benches/power/run.tcl). Three parts whose cells move run while the macro converts, and their codes are checked; four quiet parts (the map register and what decodes it alone, whose inputs hold still) run for their leakage without the macro. Each run peaks near 2.6 GB. The energy of the gate-level part's own edges is not simulated: each net that a simulated part drives into it carries the input capacitance of the pins it feeds, so every edge is counted once, in the part that drives it.
-- At ss_cold the sign-off's simulator settings integrate the latch's regeneration in steps of about twice its time constant, so a last decision on a residue of about a third of an LSB can go either way with the step history: in the run named under Results one dc code at ss_cold read 163 where the whole dc bench with the reference run's settings read 162 and the other fifteen codes the same, which took the INL from 0.168 to 0.835 LSB (doc/failures/75-last-decision-turned-by-the-time-step.rst). A chgtol of 1e-15 resolves it at about 45% more CPU time and is not adopted; the ripple row at ss_cold, met at its limit, has not been rerun with the reference settings.
+- At ss_cold the sign-off's simulator settings integrate the latch's regeneration in steps of about twice its time constant, so a last decision on a residue of about a third of an LSB can go either way with the step history: in the run named under Results one dc code at ss_cold read 163 where the whole dc bench with the reference run's settings read 162 and the other fifteen codes the same, which took the INL from 0.168 to 0.835 LSB (doc/failures/75-last-decision-turned-by-the-time-step.rst). The supply_ripple row's 1 LSB at ss_cold is of the same kind: the ripple bench at ss_cold in RANGE 0 with the reference settings read the same two codes at all eighteen conversions (0 LSB), where the run named under Results read one code 1 LSB off each of them once; RANGE 1 has not been rerun. A chgtol of 1e-15 resolves the decision at about 45% more CPU time and is not adopted.
 - The conversion that the power bench measures sits on the transition of codes 700 and 701 and reads 703 for ideal 700 in every run, the macro's 1.5% gain at tt, with DONE after 241 ns.
 - The step clock's low phase leaves the logic's flops 0.027 ns of pulse-width slack at the ss library of 1.76 V and 0.063 ns at the slow corner (doc/failures/72-step-clock-at-the-rc-crossing.rst).
 
