@@ -30,8 +30,8 @@ again, which the sign-off's budget does not hold, and would have to pass the ref
 every bench. Until then a code whose last decision sits within about 0.4 LSB of its threshold
 at ss_cold can move by one between runs with different step histories, and the transistor INL
 figures at ss_cold carry that uncertainty. Here it made the figure larger: the whole dc bench
-at ss_cold with the reference run's settings (``signoff sim`` on aecf54d's deck, 2,693 CPU-
-seconds) read the CI run's sixteen codes but that one, 162, and an INL of 0.168 LSB. The
+at ss_cold with the reference run's settings (``signoff sim`` on aecf54d's deck, 2,693
+CPU-seconds) read the CI run's sixteen codes but that one, 162, and an INL of 0.168 LSB. The
 supply_ripple row at ss_cold, met at its limit of 1 LSB in both ranges, rests on last decisions
 of the same kind: the ripple bench at ss_cold in RANGE 0 with the reference run's settings
 (3,074 CPU-seconds) read 197 and 803 at every one of its eighteen conversions, where the CI run
