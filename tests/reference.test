@@ -42,9 +42,14 @@ proc write_table {path conversions {extra ""}} {
 set directory [makeDirectory reference_cases]
 set table [file join $directory reference.txt]
 
+# Recovery figures of a written table
+proc recovery_of {path} {
+    return [reference::recovery [codes::read_table $path $reference::columns] 1.8]
+}
+
 test recovery-1 {known departures at a sample edge and at a comparator clock} -body {
     write_table $table {{1.2 1.2 1.2} {1.1995 1.2 1.199} {1.2 1.2 1.2}}
-    lassign [reference::recovery [codes::read_table $table $reference::columns] 1.8] \
+    lassign [recovery_of $table] \
         quiet samples clocks sample_error decision_error error_lsb
     format "%.4f %d %d %.2f %.2f %.4f" $quiet $samples $clocks \
         [expr {$sample_error * 1e3}] [expr {$decision_error * 1e3}] $error_lsb
@@ -52,21 +57,21 @@ test recovery-1 {known departures at a sample edge and at a comparator clock} -b
 
 test recovery-2 {the worst departure counts, in either order} -body {
     write_table $table {{1.2 1.2 1.2} {1.2 1.198 1.2} {1.2 1.2 1.2005}}
-    set first [lrange [reference::recovery [codes::read_table $table $reference::columns] 1.8] 3 4]
+    set first [lrange [recovery_of $table] 3 4]
     write_table $table {{1.2 1.2 1.2} {1.2 1.2 1.2005} {1.2 1.198 1.2}}
-    set second [lrange [reference::recovery [codes::read_table $table $reference::columns] 1.8] 3 4]
+    set second [lrange [recovery_of $table] 3 4]
     list [format "%.2f %.2f" {*}[lmap value $first {expr {$value * 1e3}}]] \
         [format "%.2f %.2f" {*}[lmap value $second {expr {$value * 1e3}}]]
 } -result {{0.00 2.00} {0.00 2.00}}
 
 test recovery-3 {a departure above or below the quiet level counts alike} -body {
     write_table $table {{1.2 1.2 1.2} {1.2015 1.2 1.2} {1.1985 1.2 1.2}}
-    format %.2f [expr {[lindex [reference::recovery [codes::read_table $table $reference::columns] 1.8] 3] * 1e3}]
+    format %.2f [expr {[lindex [recovery_of $table] 3] * 1e3}]
 } -result {1.50}
 
 test recovery-4 {one conversion is not enough} -body {
     write_table $table {{1.2 1.2 1.2}}
-    reference::recovery [codes::read_table $table $reference::columns] 1.8
+    recovery_of $table
 } -returnCodes error -result {1 sample edges; recovery needs two or more}
 
 test recovery-5 {the comparator clock counts at its rising edge, not its falling one} -body {
@@ -82,7 +87,7 @@ test recovery-5 {the comparator clock counts at its rising edge, not its falling
         puts $handle $row
     }
     close $handle
-    lassign [reference::recovery [codes::read_table $table $reference::columns] 1.8] \
+    lassign [recovery_of $table] \
         quiet samples clocks sample_error decision_error
     format "%d %d %.2f %.2f" $samples $clocks [expr {$sample_error * 1e3}] [expr {$decision_error * 1e3}]
 } -result {2 1 0.00 0.00}
