@@ -10,7 +10,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists logic model synth extraction dc-inputs convert test-mode reference crossings unit-caps model-bench flow test signoff cpu-time plots clean
+.PHONY: all netlists logic model synth extraction dc-inputs convert test-mode reference crossings unit-caps model-bench flow line-delays test signoff cpu-time plots clean
 
 all: netlists logic model synth layout extraction
 
@@ -99,7 +99,8 @@ dc-inputs: all
 	tclsh benches/model/dc_inputs.tcl benches/dc_inputs.spice \
 	  $(foreach corner,$(DC_CORNERS),$(corner)=build/dc_inputs/model/spec/model/$(corner)/blocks/parameters.txt)
 
-# every block bench and the macro's single bench at the crossings of the ranges, outside CI
+# every block bench, the macro's single bench and its convert bench at the crossings of the
+# ranges, outside CI
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high
 crossings: all
 	@status=0; for config in sampling comparator timer; do \
@@ -108,6 +109,7 @@ crossings: all
 	    -D corners=crossings/corners --corner $(CROSSINGS) --out build/crossings/$$config || status=1; \
 	done; \
 	signoff sim signoff/crossings/macro.toml single -j 4 --at vd=0.3,-0.7,1.18 --out build/crossings/macro || status=1; \
+	signoff sim signoff/crossings/macro.toml convert -j 4 --corner $(CROSSINGS) --out build/crossings/convert || status=1; \
 	exit $$status
 
 # the model bench at one corner, block simulations and 20 array draws: make model-bench CORNER=tt
@@ -119,6 +121,13 @@ model-bench: all
 # in build/flow
 flow:
 	tclsh flow/flow.tcl
+
+# the delays of the logic's outputs in the macro benches, from the routed layout in build/flow
+ROUTED = build/flow/results/sky130hd/andante_logic/base
+line-delays:
+	LINE_DELAYS_ODB=$(ROUTED)/6_final.odb LINE_DELAYS_SPEF=$(ROUTED)/6_final.spef \
+	LINE_DELAYS_SDC=flow/andante_logic.sdc LINE_DELAYS_OUT=spice/andante_logic_delays.spice \
+	openroad -threads 4 -no_init -no_splash -exit flow/line_delays.tcl
 
 # the project's own tests
 test: all

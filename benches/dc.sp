@@ -2,7 +2,10 @@
 
 * 16 DC inputs across 95% of full scale near the centres of codes 40 to 985, each at least
 * 0.3 LSB from every transition of the model's transfer at its corner, then one input exactly on
-* the lower transition of code 481, for the conversion time only
+* the ideal lower transition of code 481, for the conversion time only. That input lies 0.35 to
+* 0.47 LSB from the model's transitions at the three corners, so its conversion is an ordinary
+* one: no DC input forces a trial on transistors, which needs a last residue within about
+* e^-(30 ns / tau) of zero
 vsup vdd_src 0 {vdd}
 vref vref_src 0 {vref}
 .include $ROOT/benches/dc_inputs.spice

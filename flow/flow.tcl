@@ -3,8 +3,9 @@
 
 # Runs rtl/andante_logic.sv through the stock OpenROAD-flow-scripts flow in $FLOW_HOME
 # (sky130hd) with flow/andante_logic.mk and flow/andante_logic.sdc, then times the
-# routed layout with OpenSTA one corner at a time, and prints drc_violations,
-# setup_slack_ns and hold_slack_ns. The flow's files go to $SIGNOFF_DIR when set,
+# routed layout with OpenSTA one corner at a time, writes the outputs' delays for the
+# benches (flow/line_delays.tcl), and prints drc_violations, setup_slack_ns, hold_slack_ns
+# and line_delay_mismatches. The flow's files go to $SIGNOFF_DIR when set,
 # else to build/flow.
 
 set flow [file dirname [file normalize [info script]]]
@@ -128,10 +129,45 @@ dict for {corner library} $corners {
 }
 puts "flow: [elapsed], timed"
 
+# Write the outputs' delays again and compare them with the benches' copy
+# flow/line_delays.tcl times every output at the libraries of the benches' corners; the
+# macro benches delay the co-simulated logic's outputs by spice/andante_logic_delays.spice,
+# which `make line-delays` writes from build/flow. Each line that differs is counted.
+set fresh [file join $work andante_logic_delays.spice]
+set committed [file join $root spice andante_logic_delays.spice]
+set ::env(LINE_DELAYS_ODB) [file join $results 6_final.odb]
+set ::env(LINE_DELAYS_SPEF) [file join $results 6_final.spef]
+set ::env(LINE_DELAYS_SDC) [file join $flow andante_logic.sdc]
+set ::env(LINE_DELAYS_OUT) $fresh
+set delays_log [file join $work line_delays.log]
+if {[catch {exec openroad -threads 4 -no_init -no_splash -exit [file join $flow line_delays.tcl] > $delays_log 2>@1} message]} {
+    fail "the outputs' delays failed ($message); see $delays_log"
+}
+foreach path [list $fresh $committed] {
+    if {![file exists $path]} {
+        fail "no $path"
+    }
+}
+set handle [open $fresh]
+set fresh_lines [split [read $handle] "\n"]
+close $handle
+set handle [open $committed]
+set committed_lines [split [read $handle] "\n"]
+close $handle
+# foreach pads the shorter list with empty lines, so a line that one file lacks counts too
+set mismatches 0
+foreach a $fresh_lines b $committed_lines {
+    if {$a ne $b} {
+        incr mismatches
+    }
+}
+puts "flow: [elapsed], outputs' delays written to $fresh, $mismatches lines differ from $committed"
+
 # Print the figures
 puts "drc_violations = $drc_violations"
 puts "setup_slack_ns = [tcl::mathfunc::min {*}$setup]"
 puts "hold_slack_ns = [tcl::mathfunc::min {*}$hold]"
+puts "line_delay_mismatches = $mismatches"
 
 # Fail on a clock pulse too short for its registers
 # No row reads the pulse-width check that the SDC sets, so it stops the script here.
