@@ -75,3 +75,5 @@ Each note below is a failure met while building the macro, with its cause and fi
    73-power-parts-cpu
    74-quiet-part-start
    75-last-decision-turned-by-the-time-step
+   80-memory-bench-step-at-release
+   81-event-driven-state-between-runs
