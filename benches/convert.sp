@@ -1,7 +1,8 @@
 * andante convert bench
 
 * a scrambled map is scanned in first, then three DC inputs in each range at
-* bin centres (codes 85, 512 and 939 in RANGE 0, then 300, 512 and 724 in RANGE 1)
+* bin centres (codes 85, 512 and 939 in RANGE 0, then 300, 512 and 724 in RANGE 1),
+* across the four DELAY codes
 vsup vdd_src 0 {vdd}
 vref vref_src 0 {vref}
 vinp inp_src 0 pwl(0 0.1001953 3150n 0.1001953 3151n 0.6005859 4150n 0.6005859 4151n 1.1009766
@@ -14,8 +15,10 @@ vclk s_clk 0 pulse({vdd} 0 2400n 1n 1n 750n 1u)
 vrst s_rst_n 0 pwl(0 0 100n 0 101n {vdd})
 vrange s_range 0 pwl(0 0 5150n 0 5151n {vdd})
 vtest s_test 0 0
-vdelay0 s_delay0 0 0
-vdelay1 s_delay1 0 0
+* DELAY 3, 1 and 2 in RANGE 0, then 0, 3 and 1 in RANGE 1, each set while CLK is high
+vdelay0 s_delay0 0 pwl(0 {vdd} 4200n {vdd} 4201n 0 6200n 0 6201n {vdd})
+vdelay1 s_delay1 0 pwl(0 {vdd} 3200n {vdd} 3201n 0 4200n 0 4201n {vdd} 5200n {vdd} 5201n 0
++ 6200n 0 6201n {vdd} 7200n {vdd} 7201n 0)
 
 * shift the map in from the MCU's side
 ascan [s_sclk_d s_sen_d s_sin_d] scan_source

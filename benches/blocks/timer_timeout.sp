@@ -49,7 +49,7 @@ if ckc_up < 0 or force_up < 0 or force_down < 0 or ckc_down < 0 or ckc_again < 0
   let failed = failed + 1
 end
 
-* STEP of the first stalled trial: rises with FORCE, held to the next CKC
+* STEP of the first stalled trial: rises with FORCE and falls a fixed time later, once FORCE is low
 let step_up = -1
 let step_down = -1
 meas tran step_up when v(step)=half rise=1

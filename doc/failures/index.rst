@@ -75,5 +75,9 @@ Each note below is a failure met while building the macro, with its cause and fi
    73-power-parts-cpu
    74-quiet-part-start
    75-last-decision-turned-by-the-time-step
+   76-settling-trip-crowbar
+   77-timeout-trip-balance
+   78-delay-zero-kept-through-the-recoding
+   79-step-count-at-the-bench-edges
    80-memory-bench-step-at-release
    81-event-driven-state-between-runs
