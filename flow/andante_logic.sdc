@@ -2,9 +2,13 @@
 
 # Figures below come from the block benches on the schematic, run with signoff sim
 # at the corners of signoff/timer/corners.toml and at the crossings of
-# signoff/crossings/corners.toml, each named beside its figure. The shortest timer
-# delays are those of ss_rc_low (ss, 1.62 V, -40 C, low R and C); no bound here
-# needs the longest, 59.26 ns (timer_delay, delay_d2_ns at ff_rc_high).
+# signoff/crossings/corners.toml, each named beside its figure, and from the timer's
+# mismatch bench (timer_mismatch, eight timers a deck, two fixed seeds), whose three
+# sigma, the larger of the two seeds, is taken off each delay. DELAY 0, the default, is
+# the shortest code at every corner (DELAY 1, 2 and 3 are about 4/3, 5/3 and 2 times
+# it), so every bound below that rests on a settling delay takes DELAY 0's. The
+# shortest timer delays are those of ss_rc_low (ss, 1.62 V, -40 C, low R and C); no
+# bound here needs the longest, 59.44 ns (timer_delay, DELAY 3 at ff_rc_high).
 # A session with one corner loaded names it in ::timing_corner, and each takes the
 # figures of the corners whose transistors and supply its library stands for:
 #   slow     ss_n40C_1v60  ss_cold, ss_rc_low, ss_hot (ss at 1.62 V)
@@ -21,21 +25,24 @@ if {$session ni {flow slow slow_hv fast fast_lv}} {
 # Define the step clock
 # In the macro the timer's STEP drives READY and FORCE is held low (STEP already
 # includes FORCE); the logic also accepts a FORCE pulse, so both ports are sources.
-# High: one STEP pulse, from READY to the next CKC, 9.09 ns at ss_rc_low
-# (timer_delay, step_width_ns, the shortest of four at DELAY 1; ff_cold 10.08).
-# Low: from the next CKC to STEP rising, the decision and STEP's lag behind READY
-# less STEP's fall behind CKC: the fastest decision, CKC to READY at -500 LSB
-# (comparator bench, its rise_ckc and rise_ready lines), plus the least
-# step_lead_ns, less the largest step_clear_ns (timer_delay).
-#   ff_cold:    0.364 + 0.316 - 0.047 = 0.633 ns, the least of all (fast, flow;
-#               ff_hot 0.690, ff_rc_high 0.692)
-#   ff_hot_lv:  0.561 + 0.466 - 0.091 = 0.936 ns (fast_lv)
-#   ss_cold_hv: 0.467 + 0.442 - 0.086 = 0.823 ns (slow_hv)
-#   ss_hot:     0.755 + 0.685 - 0.165 = 1.275 ns (slow; ss_cold 1.371, ss_rc_low 1.378)
-# The period, 10.4 ns, is the shortest trial, high and low at one corner:
-# 9.09 + 1.38 ns at ss_rc_low (ff_cold 10.08 + 0.63 = 10.71).
-set step_low [dict get {flow 0.63 fast 0.63 fast_lv 0.93 slow_hv 0.82 slow 1.27} $session]
-create_clock -name step -period 10.4 -waveform [list 0 [expr {10.4 - $step_low}]] [get_ports {READY FORCE}]
+# High: one STEP pulse, which a one-shot ends a fixed time after it rises: the least
+# step_width_ns at DELAY 0 (timer_delay) less three sigma (0.18 ns at most):
+#   ff_cold 2.92 ns (fast, flow), ff_hot_lv 5.36 (fast_lv), ss_cold_hv 3.65
+#   (slow_hv), ss_cold 6.47 (slow; ss_rc_low 6.48, ss_hot 6.91)
+# Low: from STEP falling to the next STEP, that is STEP's fall ahead of the next CKC,
+# the decision and STEP's lag behind READY: the fastest decision of all, CKC to READY
+# at -500 LSB at ff_cold (0.364 ns, comparator bench, its rise_ckc and rise_ready
+# lines), plus the least step lead less step clear, mean less three sigma
+# (timer_mismatch, its timer_low figures):
+#   fast:    ff_cold 17.66 ns (ff_hot 18.60, ff_rc_high 25.71)
+#   fast_lv: ff_hot_lv 14.81 ns
+#   slow_hv: ss_cold_hv 20.50 ns
+#   slow:    ss_rc_low 8.81 ns (ss_cold 13.44, ss_hot 15.12)
+# The period is the sum, about the shortest trial at each session's corners.
+set step_high [dict get {flow 2.7 fast 2.7 fast_lv 5.1 slow_hv 3.4 slow 6.2} $session]
+set step_low [dict get {flow 9.1 fast 18.0 fast_lv 15.1 slow_hv 20.8 slow 9.1} $session]
+create_clock -name step -period [expr {$step_high + $step_low}] -waveform [list 0 $step_high] \
+    [get_ports {READY FORCE}]
 set step_period [get_property [get_clocks step] period]
 
 # Define the scan clock
@@ -71,28 +78,30 @@ set_load 0.02 [all_outputs]
 # Hold: DEC stays until the next decision. The comparator holds it through the
 # latch's reset to the next CKC (comparator bench, comparator_errors 0 at every
 # corner and crossing: DEC read just before the next CKC is the decision), and
-# that CKC comes a settling delay after READY falls, 8.83 ns at DELAY 1 and
-# ss_rc_low (timer_delay, delay_d1_ns 8.825; ff_cold 9.92); READY's own pulse
-# covers STEP's lag behind READY.
+# that CKC comes a settling delay after READY falls, at least 14.25 ns (DELAY 0 at
+# ss_rc_low, 15.08 ns less three sigma, 0.83 ns); READY's own pulse covers STEP's lag
+# behind READY. The bound stays at 8.8 ns, the shortest delay of the old coding, below
+# that.
 # A forced step takes the decision held from the last trial.
 set dec_lead [dict get {flow 0.49 fast 0.49 fast_lv 0.73 slow_hv 0.68 slow 1.06} $session]
 set_input_delay -clock step -max [expr {$step_period - $dec_lead}] [get_ports DEC]
 set_input_delay -clock step -min 8.8 [get_ports DEC]
 
 # Bound the unit lines and taps
-# At the default DELAY 0 the next CKC comes a settling delay after READY falls, and
-# the array must settle in what is left after its lines switch. Each corner pairs
-# its own delay with its own settling (sampling block benches, dac_settle and
-# ladder_settle, their measuring times moved; schematic):
-#   ss_cold:   delay_d0_ns 19.93; units and taps within their rows at 10 ns
-#   ss_rc_low: delay_d0_ns 15.10; units at 5 ns (unit_error_mv 2.03 of 7.5,
+# At every code the next CKC comes a settling delay after READY falls, and the array
+# must settle in what is left after its lines switch; DELAY 0 leaves the least. Each
+# corner pairs its own delay, less three sigma of mismatch, with its own settling
+# (sampling block benches, dac_settle and ladder_settle, their measuring times moved;
+# schematic):
+#   ss_cold:   delay_d0_ns 19.97 less 1.19; units and taps within their rows at 10 ns
+#   ss_rc_low: delay_d0_ns 15.08 less 0.83; units at 5 ns (unit_error_mv 2.03 of 7.5,
 #              group_top_error_lsb 0.058 of 0.25), the ladder tap at 8 ns
 #              (settle_error_mv 4.25 of 7.5; 7.21 at 7 ns)
-# so the unit lines switch within 9.9 ns of the step (ss_cold) and the taps within
-# 7.0 ns (ss_rc_low) at the slow corners. The other sessions take the least delay
-# of all with the rows' own 10 ns, 15.10 - 10 = 5.0 ns for both.
-set unit_budget [dict get {flow 5.0 fast 5.0 fast_lv 5.0 slow_hv 9.9 slow 9.9} $session]
-set tap_budget [dict get {flow 5.0 fast 5.0 fast_lv 5.0 slow_hv 7.0 slow 7.0} $session]
+# so the unit lines switch within 8.7 ns of the step (ss_cold, 18.78 - 10) and the
+# taps within 6.2 ns (ss_rc_low, 14.25 - 8) at the slow corners. The other sessions
+# take the least delay of all with the rows' own 10 ns, 14.25 - 10 = 4.2 ns for both.
+set unit_budget [dict get {flow 4.2 fast 4.2 fast_lv 4.2 slow_hv 8.7 slow 8.7} $session]
+set tap_budget [dict get {flow 4.2 fast 4.2 fast_lv 4.2 slow_hv 6.2 slow 6.2} $session]
 set unit_outputs [get_ports {UNIT_P[*] UNIT_N[*]}]
 set tap_outputs [get_ports {TAP_P[*] TAP_N[*]}]
 set_output_delay -clock step -max [expr {$step_period - $unit_budget}] $unit_outputs
@@ -100,8 +109,9 @@ set_output_delay -clock step -max [expr {$step_period - $tap_budget}] $tap_outpu
 set_output_delay -clock step -min 0.0 [concat $unit_outputs $tap_outputs]
 
 # Bound DONE
-# DONE stops the timer before its next CKC, a settling delay after READY falls,
-# 8.83 ns at DELAY 1 and ss_rc_low (timer_delay, delay_d1_ns 8.825).
+# DONE stops the timer before its next CKC, a settling delay after READY falls, at
+# least 14.25 ns (DELAY 0 at ss_rc_low less three sigma); the bound stays at 8.8 ns,
+# the shortest delay of the old coding.
 set done_budget 8.8
 set_output_delay -clock step -max [expr {$step_period - $done_budget}] [get_ports DONE]
 set_output_delay -clock step -min 0.0 [get_ports DONE]
@@ -121,8 +131,8 @@ set_output_delay -clock scan 0.0 [get_ports SCAN_OUT]
 # TRACK and RST_N clear the registers at any time. RANGE and TEST change only
 # while TRACK holds the sequencer clear. Each must reach every register before
 # the first step: the first CKC comes a first delay after the sample edge,
-# 8.94 ns at DELAY 1 and ss_rc_low (timer_delay, first_d1_ns 8.943), the
-# decision after it. The timer restarts after reset on the same ramp
+# 15.25 ns at DELAY 0 and ss_rc_low (timer_delay, first_d0_ns), the decision after
+# it; the bound stays at 8.9 ns, the first delay of the old coding's DELAY 1. The timer restarts after reset on the same ramp
 # (timer_timeout, restart_ns 15.20 at DELAY 0 and ss_rc_low). They get no input
 # delay, so no hold or removal check: each is released long after the last step.
 set slow_inputs [get_ports {TRACK RST_N RANGE TEST}]
