@@ -54,7 +54,7 @@ a sky130_fd_sc_hd buffer, and every digital pin switches at VDD levels.
    "RST_N", "input", "asynchronous", "Active low. Hold it low while the supplies ramp. It loads the reset map and holds the switches off so that their boost capacitors charge."
    "RANGE", "input", "static, changed while CLK is high", "0 gives 10 bits over 2.4 Vpp, 1 gives 9 bits over 1.2 Vpp"
    "TEST", "input", "static, changed while CLK is high", "Weight measurement. It works as RANGE 1 and steps the unit coded 7."
-   "DELAY[1:0] (DELAY1, DELAY0)", "input", "static", "Settling delay: 0 about 23 ns at tt and 15 to 30 ns over the corners (default), 1 about half, 2 about twice, 3 about 1.5 times. Every figure below is at DELAY 0."
+   "DELAY[1:0] (DELAY1, DELAY0)", "input", "static, changed while CLK is high", "Settling delay: 0 about 23 ns at tt and 15 to 30 ns over the corners (default, the shortest), 1 about 4/3 of it, 2 about 5/3, 3 about twice (see CLK and reset for each code's conversion time and sample rate). Every other figure below is at DELAY 0."
    "SCAN_CLK", "input", "scan clock", "Shifts the map register on its rising edge, up to 200 MHz"
    "SCAN_EN", "input", "SCAN_CLK, falling edge", "Shift enable. While it is high every unit line is held."
    "SCAN_IN", "input", "SCAN_CLK, falling edge", "Serial map data, entering chain bit 0"
@@ -67,9 +67,14 @@ Operating range
 
 The sign-off corners are those of the specification table: tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and
-capacitors). The block configurations also run ss_hot and ff_cold, the timer's also ss and ff
-against low and high resistors and capacitors, and :doc:`crossings` records single runs at
-more crossings of the ranges.
+capacitors). The block configurations also run ss_hot and ff_cold, the timer's and the
+comparator's also ss and ff against low and high resistors and capacitors, and
+:doc:`crossings` records single runs at more crossings of the ranges. In every macro bench
+each output of the co-simulated logic switches its routed delay after the logic's clock, the
+latest arrival that OpenSTA gives on the routed layout at the kit library of the bench's
+process and supply (spice/andante_logic_delays.spice, written by flow/line_delays.tcl from the
+flow run, which checks it again in every sign-off); at ss and 1.62 V the last unit line
+switches 7.68 ns after the step clock, at tt 3.62 ns.
 
 .. csv-table::
    :header: "Parameter", "Min", "Typ", "Max", "Unit", "Note"

@@ -274,4 +274,108 @@ are open and stand on the pending list where they are rows.
        (1.51 against 0.76 ns at ss_cold), and the shift is the preamplifier relaxing
        from its saturated swing with its 1.2 ns time constant, 0.064 LSB at ss_cold
        8.75 ns after a +-500 LSB trial.
-     - comparator_memory row of signoff/comparator.toml, at most 0.1 LSB, five corners
+     - comparator_memory row of signoff/comparator.toml, at most 0.1 LSB, seven corners,
+       the timer clocking it (row 34)
+
+Review of the sign-off that fits the machine
+--------------------------------------------
+
+A fourth reading pass read the power bench in parts, the dc inputs, the timer and step
+clock, the SDC, the comparator memory bench and the co-simulation's bridges, and ran block
+runs at one corner each and macro conversions at the RC crossings and every DELAY code, four
+of them with the logic's outputs delayed by 8 ns on a copy. Its findings 30 to 32 (the entry
+script, the documents and plots, and the integrator's view) are left to the work on the
+calibration, with findings 23 and 26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 33
+     - Every macro bench drove the unit lines and taps from ideal bridges about 0.2 ns
+       after the step clock, while the routed logic takes about 8 ns at the slow
+       library; at DELAY 1 (then about half of DELAY 0, 8.83 ns at ss_rc_low) the
+       array could not settle, and +0.568 V read 768 for 754 at ss_cold with the
+       outputs delayed by 8 ns on a copy.
+     - serious
+     - Each output of the co-simulated logic is delayed by OpenSTA's latest arrival on
+       the routed layout at the kit library of the bench's process and supply
+       (flow/line_delays.tcl writes spice/andante_logic_delays.spice; the flow bench
+       writes it again and the row line_delays_current counts the lines that differ).
+       No logic speed could save the old DELAY 1: 8.83 ns is shorter than the ladder's
+       8 ns of settling plus any line delay. The codes were recoded so that DELAY 0,
+       the default, is the shortest at every corner, and DELAY 1, 2 and 3 are about
+       4/3, 5/3 and 2 times it (delay_setting rows). The SDC bounds the lines at DELAY
+       0's delay less three sigma of the timer's mismatch: 8.7 ns for the units and
+       6.2 ns for the taps at the slow library.
+     - function row, whose convert bench runs DELAY 3, 1, 2, 0, 3 and 1, at tt,
+       ss_cold and ff_hot, and at four crossings with make crossings; flow setup slack
+       and line_delays_current
+   * - 34
+     - The comparator memory bench stepped the plates as CKC fell and clocked the next
+       trial 8.75 ns later at every corner; with the real line delay the preamplifier
+       recovers for less (0.137 LSB at ss_rc_low with a 5.7 ns gap).
+     - serious
+     - The bench clocks the comparator from the timer at DELAY 0 and steps the plates
+       the corner's latest unit-line delay after STEP, so each corner's recovery is its
+       own (7.2 ns at ss_rc_low, 12.0 ns at ss_cold); the comparator configuration runs
+       the RC crossings too. The worst shift read 0.0117 LSB (ss_rc_low), with no
+       change to the circuit (doc/failures/80 and 81).
+     - comparator_memory at seven corners, at most 0.1 LSB
+   * - 35
+     - The timer had no mismatch run: eight timers in one deck at ss_rc_low read a
+       timeout of 24.78 to 27.27 ns (sigma 0.65 ns), one of 16 under 25 ns.
+     - serious
+     - The settling ramp's trip inverter is doubled and the timeout's is a long-channel
+       pair with a strong pull-up, and the timeout is centred (27.90 ns at ss_rc_low,
+       35.83 ns at ff_rc_high, nominal). A mismatch bench runs eight timers in one
+       deck at two fixed seeds; the SDC takes three sigma off every delay that it uses.
+       A larger settling trip was held back by the timer's power row (doc/failures/76
+       and 77).
+     - timeout_mismatch_low (27.58 ns, at least 25) at ss_rc_low,
+       timeout_mismatch_high (36.38 ns, at most 40) at ff_rc_high, delay_mismatch and
+       step_mismatch at ss_rc_low
+   * - 36
+     - The dc bench's seventeenth input, on the ideal transition of code 481, lies 0.35
+       to 0.47 LSB from the model's transitions, so it is an ordinary conversion.
+     - minor
+     - Said so in the dc bench and here. No DC input forces a trial on transistors: a
+       forced trial needs a last residue within about e^-(30 ns / tau) of zero, which a
+       symmetric tie would give only without the P and N sides' small asymmetries. The
+       forced trial is shown by the timer's timeout bench and the logic bench.
+     - conversion_time (worst of 17 ordinary conversions); timer_timeout and
+       logic_bench for FORCE
+   * - 37
+     - The worst mismatch sample's INL is a code flip near a transition, not INL.
+     - minor
+     - The datasheet says plainly that the figure reads the quantiser: the sample's
+       offset moves every transition, so some inputs sit near one.
+     - dc_linearity_mismatch; the datasheet's note below its table
+   * - 38
+     - The power bench simulates the synthesised logic unrouted (no clock tree, repair
+       buffers or wire capacitance) and counts the MCU's pin drivers in the macro's
+       share.
+     - minor
+     - Open. A trial of the power bench on the flow's final netlist, each net of a part
+       with its extracted wire capacitance and the pin drivers on a supply node of their
+       own, read 183.2 uW at tt (VDD 119.2 uW with 62.8 uW in the logic, against 21.7
+       unrouted; reference 64.0 uW; pin drivers 0.013 uW), within the 600 uW limit, on a
+       working copy outside the project's history. Its run took 60.8 minutes alone, the
+       flow included, over CI's 60, so the sign-off keeps the unrouted bench until its
+       parts run side by side. The pin drivers' share is too small to move the figure.
+     - power (unrouted logic) in CI; the routed figure is from that trial only
+   * - 39
+     - The step clock's pulse-width slack at the ss library of 1.76 V was 0.027 ns, with
+       no mismatch in the figure.
+     - minor
+     - A one-shot ends STEP a fixed time after it rises, at least 5 ns before the next
+       CKC (step_before_ckc), so the low phase is the fastest decision plus at least
+       8.8 ns with three sigma of mismatch. The flow run of the new SDC read pulse-width
+       slacks of +0.671 ns (slow) and +1.354 ns (ss library at 1.76 V), outside CI.
+     - flow's pulse-width check at four timing corners; step rows and step_mismatch of
+       signoff/timer.toml

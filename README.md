@@ -93,7 +93,7 @@ Two commands do all the set-up on a fresh machine:
 | CLK | input | 1 MHz; high tracks for 250 to 300 ns, the falling edge samples, the low phase of 700 ns or more converts (362.5 ns or more at DELAY 0, up to 1.63 MS/s) |
 | RST_N | input | asynchronous reset; hold it low while the supplies ramp. It loads the reset map and holds the switches off so that their boost capacitors charge |
 | RANGE | input | 0: 10 bits over 2.4 Vpp; 1: 9 bits over 1.2 Vpp, reading 256 to 767 |
-| DELAY[1:0] | input | settling delay: 0 is the default (about 23 ns at tt, 15 to 30 ns over the corners), 1 is about half of it, 2 about twice and 3 about 1.5 times |
+| DELAY[1:0] | input | settling delay: 0 is the default and the shortest (about 23 ns at tt, 15 to 30 ns over the corners), 1 is about 4/3 of it, 2 about 5/3 and 3 about twice |
 | TEST | input | weight measurement (works as RANGE 1) |
 | SCAN_CLK, SCAN_EN, SCAN_IN, SCAN_OUT | input, output | scan register of the group map, 2 x 63 x 3 bits, shifted at up to 200 MHz |
 | DOUT[9:0], DONE | output | DONE rises when DOUT is valid and falls at the next track phase |
