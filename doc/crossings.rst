@@ -148,3 +148,51 @@ crossings' own, and the INL reads the quantiser as much as the transfer.
      - 0.394 LSB
      - 1.27 %
      - 0.028 mV (0.012 LSB at full scale)
+
+The convert bench's six conversions, at DELAY 3, 1 and 2 in RANGE 0 and DELAY 0, 3 and 1 in
+RANGE 1 after a scrambled map, ran at four crossings on 2026-12-25 (``signoff sim
+signoff/crossings/macro.toml convert``, as ``make crossings`` runs it, extracted array,
+adopted settings), with the timer of commit 5647b99 and the logic's routed output delays of
+the flow run before the SDC of commit 05936e4 (the last unit line 7.60 ns after the step
+clock at ss and 1.62 V, against 7.68 ns in the delays written with that SDC). Every code was
+within the function envelope (error 0 LSB beyond the gain allowance at each crossing), and
+every conversion raised DONE within CLK's 750 ns low phase. Sample edge to DONE, in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - DELAY 3, -1.0 V
+     - DELAY 1, 0 V
+     - DELAY 2, +1.0 V
+     - DELAY 0, RANGE 1, -0.5 V
+     - DELAY 3, RANGE 1, 0 V
+     - DELAY 1, RANGE 1, +0.5 V
+   * - ss_cold_hv
+     - 504.1
+     - 339.7
+     - 417.8
+     - 230.5
+     - 448.8
+     - 308.7
+   * - ff_hot_lv
+     - 420.2
+     - 286.4
+     - 348.2
+     - 195.5
+     - 375.7
+     - 261.1
+   * - ss_rc_low
+     - 338.7
+     - 223.7
+     - 281.2
+     - 161.3
+     - 302.5
+     - 205.4
+   * - ff_rc_high
+     - 602.2
+     - 411.0
+     - 505.8
+     - 278.7
+     - 540.6
+     - 372.9
