@@ -11,8 +11,11 @@ their mismatch cancels. A static preamplifier with a double-tail latch decides, 
 asynchronous timer paces the trials and forces a stalled decision after about 32 ns, and the SAR
 logic is SystemVerilog on sky130_fd_sc_hd. RANGE 0 converts 10 bits over 2.4 Vpp
 differential, RANGE 1 converts 9 bits over 1.2 Vpp at the same LSB of 2.34 mV (1.2 V / 512).
-Every sign-off configuration ends SIGNOFF PASS; the comparator and the switch are not drawn
-yet (see `What is signed off`_).
+The macro as it stands is not signed off: the clean run of .ci/run on commit 9fcc728, after the
+DELAY codes were recoded and the step clock given a one-shot, failed three rows at ff_hot
+(:doc:`failures/83-step-set-at-the-comparator-clock`). The electrical characteristics below
+come from the earlier run on commit aecf54d, in which every sign-off configuration ended
+SIGNOFF PASS; the comparator and the switch are not drawn yet (see `What is signed off`_).
 
 Block diagram
 -------------
@@ -87,7 +90,7 @@ switches 7.68 ns after the step clock, at tt 3.62 ns.
    "Input common mode", "", "0.6", "", "V", "Every bench and the model run at 0.6 V only"
    "Differential input, RANGE 0", "-1.2", "", "1.2", "V", "Codes saturate inside full scale by the gain error"
    "Differential input, RANGE 1", "-0.6", "", "0.6", "V", ""
-   "Sample rate", "", "1", "1.63", "MS/s", "CLK high 250 to 300 ns, low 700 ns or more at any DELAY code; at DELAY 0 low 362.5 ns or more, 1.63 MS/s with a 250 ns track phase (see CLK and reset)"
+   "Sample rate", "", "1", "1.63", "MS/s", "CLK high 250 to 300 ns, low 700 ns or more at any DELAY code; with a 250 ns track phase at most 1.63 MS/s at DELAY 0, 1.38 at DELAY 1, 1.21 at DELAY 2 and 1.05 at DELAY 3 (see CLK and reset)"
 
 Electrical characteristics
 --------------------------
@@ -188,13 +191,39 @@ Supply
 
 CLK and reset
    CLK must stay high for 250 to 300 ns and low for 700 ns or more, a duty of 25 to 30 % at
-   1 MHz. At DELAY 0 the low phase may be as short as 362.5 ns, so that with a 250 ns track phase
-   the macro samples at 1.63 MS/s (a 612.5 ns period). The dc and ripple benches run at that
-   rate, and every other macro bench at 1 MS/s. At DELAY 0 the longest conversion, sample edge
-   to DONE, was 308.8 ns, in the dc bench at ff with high resistors and capacitors (1.98 V, 85
-   C, ``signoff sim signoff/crossings/macro.toml dc --corner ff_rc_high``, outside CI,
-   extracted array), 54 ns before CLK rises; that crossing's timeout of 39.1 ns leaves room for
-   one forced decision. The reference recovers within the shorter low phase: in the dc bench of
+   1 MHz, at every DELAY code. A shorter low phase is allowed at the shorter codes: 362.5 ns at
+   DELAY 0, so that with a 250 ns track phase the macro samples at 1.63 MS/s (a 612.5 ns
+   period), 475 ns at DELAY 1 (1.38 MS/s), 575 ns at DELAY 2 (1.21 MS/s) and 700 ns at DELAY 3
+   (1.05 MS/s). Each bound is the code's longest conversion below, at ff with high resistors and
+   capacitors, with about 54 ns to spare for a forced decision (that crossing's timeout is
+   35.8 ns, timer_timeout, schematic). The conversion time of each code, sample edge to DONE, in ns, from one conversion
+   a cell (the convert bench in RANGE 0 at -1.0, 0 and +1.0 V for DELAY 3, 1 and 2; the dc
+   bench's worst of 17 for DELAY 0): tt, ss_cold and ff_hot from the clean run of .ci/run on
+   commit 9fcc728 (whose convert bench met the function row at all three; the run failed
+   elsewhere at ff_hot, see the note above), the crossings from
+   ``make crossings``' convert bench (doc/crossings.rst) and, for DELAY 0, the dc bench at
+   ff_rc_high and ss_cold_hv before the timer's recoding (:doc:`crossings`), all on the extracted
+   array. DELAY 3 at ff with high R and C ends at 602.2 ns, within the 700 ns low phase; the
+   timer's own budget with every decision at its 10 ns bound reads 717.2 ns there
+   (timer_delay, budget_d3_ns, schematic), but the decisions take about 1 ns at that corner.
+
+   .. csv-table::
+      :header: "Code", "tt", "ss_cold", "ff_hot", "ss_cold_hv", "ff_hot_lv", "ss_rc_low", "ff_rc_high", "Low phase"
+      :widths: 10, 10, 10, 10, 10, 10, 10, 10, 12
+
+      "DELAY 0", "237.8", "228.2", "235.0 (two codes wrong, see the note above)", "258.4", "", "", "308.8", "362.5 ns"
+      "DELAY 1", "316.1", "292.4", "312.4", "339.7", "286.4", "223.7", "411.0", "475 ns"
+      "DELAY 2", "393.4", "367.8", "382.4", "417.8", "348.2", "281.2", "505.8", "575 ns"
+      "DELAY 3", "469.1", "448.3", "458.5", "504.1", "420.2", "338.7", "602.2", "700 ns"
+
+   In that run's convert bench every code converted within the function envelope at tt,
+   ss_cold and ff_hot (worst 1 LSB beyond the gain allowance, at ss_cold), and at the four
+   crossings. Every macro bench delays the logic's outputs by their routed arrivals (see
+   Operating range). The dc and ripple benches run at 1.63 MS/s, and every other macro bench at
+   1 MS/s. At DELAY 0 the longest conversion was the 308.8 ns of the dc bench at ff with high
+   resistors and capacitors (1.98 V, 85 C, ``signoff sim signoff/crossings/macro.toml dc
+   --corner ff_rc_high``, outside CI, extracted array, before the timer's recoding, which kept
+   DELAY 0's delay within 0.5 %), 54 ns before CLK rises. The reference recovers within the shorter low phase: in the dc bench of
    the CI run the differential reference at the macro's pins departed from its level at the
    first sample edge by at most 0.5 uV (tt) at the later sample edges and 0.079 mV (ff_hot) at
    the comparator clocks (reference_recovery, 0.034 LSB at ff_hot as a code error at full

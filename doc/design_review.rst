@@ -376,6 +376,9 @@ calibration, with findings 23 and 26.
      - A one-shot ends STEP a fixed time after it rises, at least 5 ns before the next
        CKC (step_before_ckc), so the low phase is the fastest decision plus at least
        8.8 ns with three sigma of mismatch. The flow run of the new SDC read pulse-width
-       slacks of +0.671 ns (slow) and +1.354 ns (ss library at 1.76 V), outside CI.
+       slacks of +0.671 ns (slow) and +1.354 ns (ss library at 1.76 V), outside CI. Open:
+       in the macro at ff_hot the one-shot's latch can be set at the comparator's clock
+       edge, so the logic takes a stale decision; the clean run of commit 9fcc728 failed
+       dc_linearity, supply_ripple and startup there (doc/failures/83).
      - flow's pulse-width check at four timing corners; step rows and step_mismatch of
        signoff/timer.toml

@@ -81,3 +81,5 @@ Each note below is a failure met while building the macro, with its cause and fi
    79-step-count-at-the-bench-edges
    80-memory-bench-step-at-release
    81-event-driven-state-between-runs
+   82-line-delays-spread-the-time-points
+   83-step-set-at-the-comparator-clock

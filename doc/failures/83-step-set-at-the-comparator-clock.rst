@@ -1,0 +1,36 @@
+Step clock set at the comparator's clock edge
+=============================================
+
+The clean run of .ci/run on commit 9fcc728 (started 13:35 UTC on 2026-12-25, exit 2 after
+71.6 minutes) failed three rows at ff_hot, all met in the clean run of commit aecf54d:
+
+- dc_linearity: 32.87 LSB. Two of the seventeen codes were wrong by a large trial: 255 where
+  the model reads 288, and 960 where it reads 930.
+- supply_ripple, RANGE 0: the conversion sampled at 2.238 us raised no DONE.
+- startup: the conversion sampled at 3.401 us raised no DONE.
+
+Every other row at ff_hot, and every row at tt and ss_cold, was met, and the convert bench
+read every DELAY code within the function envelope at all three corners. Single conversions
+of the two wrong dc inputs at ff_hot read 288 and 930, right.
+
+A copy of the dc bench at ff_hot, run to its fifth conversion with the timer's nets saved and
+with every output delay of the co-simulated logic set to 1 ps (signoff sim, adopted settings,
+extracted array), read 143 for 159 in its third conversion. In its sixth trial STEP rose
+with CKC, at 142.31 ns after the sample edge, while READY and FORCE were low; READY rose
+0.86 ns later, with STEP already high, so the logic took the previous trial's decision and
+the comparator's own was lost. In the trial before, STEP had risen 0.31 ns after READY and
+been ended by the one-shot 3.6 ns later, as designed. The same deck with the routed output
+delays read that conversion right but read 255 for 288 in its fifth, as CI did, with STEP
+rising with CKC in the second trial, 0.82 ns before READY: the fault comes and goes with the
+time step's history, as a race does.
+
+Cause: the step clock of commit 5647b99, which a one-shot ends a fixed time after it rises
+instead of holding it to the next CKC. Its set-clear latch can be set at the comparator's
+clock edge after the one-shot has cleared it. The line delays are not the cause: the fault
+occurs with them at 1 ps. The timer's own benches did not show it: their comparator stand-in
+raises READY about 3 ns after CKC through kit delay cells, while the comparator at ff_hot
+answers a large residue in under 1 ns, and their runs do not repeat the macro's trials.
+
+Fix: not made yet. The step latch must not be set by anything but READY or FORCE rising
+while CKC is high, and a timer bench must drive it from the real comparator at the fast
+corners over many trials. Until then the macro is not signed off.

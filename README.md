@@ -2,7 +2,7 @@
 
 andante is a 10-bit, 1 MS/s differential SAR ADC hard macro for a SKY130 microcontroller. Its capacitive DAC is built from unit capacitors that can be reassigned among the SAR trial groups after fabrication, through a scan register, so that their mismatch cancels. It offers two input ranges (10 bits over 2.4 Vpp, or 9 bits over 1.2 Vpp at the same 2.34 mV LSB) and holds its codes while the MCU's logic disturbs the shared supply.
 
-Every configuration in signoff/ ends SIGNOFF PASS in the run named under Results: every row of the specification is met, the comparator, sampling, timer and DAC-array blocks pass their own rows, and the four planted faults are caught. Two of the project's own cost bars stay unmet on the pending list (the sign-off's 296.4 CPU-minutes of ngspice against 250, though .ci/run now ends within its 60 minutes, and a scan-in that costs about ten conversions of simulation time), and the comparator and the bootstrapped switch are not drawn yet, so their locked limits have no configuration. Every analog block is drawn as transistors and the whole macro converts in ngspice at every corner, with the SAR logic co-simulated from its RTL. One side's DAC array is drawn in Magic, signed off extracted on its own (signoff/dac_array.toml), and its extraction stands in both sides of the macro in every macro bench and in the model's block simulations; the other blocks are schematics with estimated wire loads. A real-number SystemVerilog model around the same RTL takes its parameters from block simulations at each corner and judges the linearity after reassignment over 20 array draws; the MCU's calibration procedure and the assignment search are Python (model/). The integrator's document is the datasheet, doc/datasheet.rst.
+The macro as it stands is not signed off. Its last clean run of .ci/run, on commit 9fcc728 (DELAY codes recoded so that the default is the shortest, the routed logic's output delays in every macro bench, a one-shot step clock), failed three rows at ff_hot: the timer's new step clock can be set at the comparator's clock edge, so the logic takes a stale decision or loses a trial (doc/failures/83-step-set-at-the-comparator-clock.rst); every row at tt and ss_cold, and every block configuration, passed. Every configuration in signoff/ ended SIGNOFF PASS in the earlier run named under Results, on commit aecf54d: every row of the specification is met, the comparator, sampling, timer and DAC-array blocks pass their own rows, and the four planted faults are caught. Two of the project's own cost bars stay unmet on the pending list (the sign-off's 296.4 CPU-minutes of ngspice against 250, though .ci/run now ends within its 60 minutes, and a scan-in that costs about ten conversions of simulation time), and the comparator and the bootstrapped switch are not drawn yet, so their locked limits have no configuration. Every analog block is drawn as transistors and the whole macro converts in ngspice at every corner, with the SAR logic co-simulated from its RTL. One side's DAC array is drawn in Magic, signed off extracted on its own (signoff/dac_array.toml), and its extraction stands in both sides of the macro in every macro bench and in the model's block simulations; the other blocks are schematics with estimated wire loads. A real-number SystemVerilog model around the same RTL takes its parameters from block simulations at each corner and judges the linearity after reassignment over 20 array draws; the MCU's calibration procedure and the assignment search are Python (model/). The integrator's document is the datasheet, doc/datasheet.rst.
 
 ## Block diagram
 
