@@ -24,13 +24,23 @@ delays read that conversion right but read 255 for 288 in its fifth, as CI did, 
 rising with CKC in the second trial, 0.82 ns before READY: the fault comes and goes with the
 time step's history, as a race does.
 
+A third copy, with the timer's latch nodes saved as well, read two such trials in its first
+five conversions. In each, the latch's set input SETB (READY or FORCE) stayed high, FORCE's
+internal copy FORCE_I and the clear CLRB stayed at their levels, and the latch's node P rose
+from 0 to 1.6 V within one 180 ps time step as CKC rose: the latch flipped with no set.
+Whether a coupling from the CKC edge or the simulator's step across the latch flips it is not
+known yet.
+
 Cause: the step clock of commit 5647b99, which a one-shot ends a fixed time after it rises
-instead of holding it to the next CKC. Its set-clear latch can be set at the comparator's
-clock edge after the one-shot has cleared it. The line delays are not the cause: the fault
+instead of holding it to the next CKC. Its set-clear latch, left holding its clear state
+with neither input active between the one-shot's end and the next decision, can flip at the
+comparator's clock edge; the old step clock held its latch in one state from READY to the next
+CKC. The line delays are not the cause: the fault
 occurs with them at 1 ps. The timer's own benches did not show it: their comparator stand-in
 raises READY about 3 ns after CKC through kit delay cells, while the comparator at ff_hot
 answers a large residue in under 1 ns, and their runs do not repeat the macro's trials.
 
-Fix: not made yet. The step latch must not be set by anything but READY or FORCE rising
-while CKC is high, and a timer bench must drive it from the real comparator at the fast
-corners over many trials. Until then the macro is not signed off.
+Fix: not made yet. The latch must be held cleared from the one-shot's end until CKC has risen
+and settled, so that only READY or FORCE can set it, and a timer bench must drive it from the
+real comparator at the fast corners over many trials, checked against a run with the
+reference settings. Until then the macro is not signed off.
