@@ -28,8 +28,12 @@ A third copy, with the timer's latch nodes saved as well, read two such trials i
 five conversions. In each, the latch's set input SETB (READY or FORCE) stayed high, FORCE's
 internal copy FORCE_I and the clear CLRB stayed at their levels, and the latch's node P rose
 from 0 to 1.6 V within one 180 ps time step as CKC rose: the latch flipped with no set.
-Whether a coupling from the CKC edge or the simulator's step across the latch flips it is not
-known yet.
+The same copy with the reference run's settings (reltol 1e-4, 0.2 ns largest step) read the
+first four conversions right, and in all 44 of its trials, the two that had failed among
+them, STEP rose 0.2 to 0.3 ns after READY (its fifth conversion was cut off by the copy's
+shorter run). So the flip comes at least in part from the adopted settings' time step across
+the latch at the CKC edge; a latch whose state a 180 ps step can turn has too little margin
+for the sign-off's settings either way.
 
 Cause: the step clock of commit 5647b99, which a one-shot ends a fixed time after it rises
 instead of holding it to the next CKC. Its set-clear latch, left holding its clear state
