@@ -120,38 +120,16 @@ let t = time
 let count = length(t)
 let ckc_after_done = 0
 let force_pulses = 0
-let done_up = -1
-meas tran done_up when v(done0)=half rise=1
-if done_up < 0
-  let failed = failed + 1
+foreach k 0 1 2 3
+  let done_up = -1
+  meas tran done_up when v(done$k)=half rise=1
+  if done_up < 0
+    let failed = failed + 1
+  end
+  let quiet = (t gt done_up + 1n) * (t lt 400n)
+  let level = v(ckc$k) gt half
+  let ckc_after_done = ckc_after_done + mean(level[1,count-1] * (1 - level[0,count-2]) * quiet[1,count-1]) * (count - 1)
 end
-let quiet = (t gt done_up + 1n) * (t lt 400n)
-let level = v(ckc0) gt half
-let ckc_after_done = ckc_after_done + mean(level[1,count-1] * (1 - level[0,count-2]) * quiet[1,count-1]) * (count - 1)
-let done_up = -1
-meas tran done_up when v(done1)=half rise=1
-if done_up < 0
-  let failed = failed + 1
-end
-let quiet = (t gt done_up + 1n) * (t lt 400n)
-let level = v(ckc1) gt half
-let ckc_after_done = ckc_after_done + mean(level[1,count-1] * (1 - level[0,count-2]) * quiet[1,count-1]) * (count - 1)
-let done_up = -1
-meas tran done_up when v(done2)=half rise=1
-if done_up < 0
-  let failed = failed + 1
-end
-let quiet = (t gt done_up + 1n) * (t lt 400n)
-let level = v(ckc2) gt half
-let ckc_after_done = ckc_after_done + mean(level[1,count-1] * (1 - level[0,count-2]) * quiet[1,count-1]) * (count - 1)
-let done_up = -1
-meas tran done_up when v(done3)=half rise=1
-if done_up < 0
-  let failed = failed + 1
-end
-let quiet = (t gt done_up + 1n) * (t lt 400n)
-let level = v(ckc3) gt half
-let ckc_after_done = ckc_after_done + mean(level[1,count-1] * (1 - level[0,count-2]) * quiet[1,count-1]) * (count - 1)
 let level = v(force0) gt half
 let force_pulses = force_pulses + mean(level[1,count-1] * (1 - level[0,count-2])) * (count - 1)
 let level = v(force1) gt half

@@ -80,39 +80,10 @@ if sample < 0 or sample2 < 0
   let failed = failed + 1
 end
 
-* sums, sums of squares and extremes over the timers
-let timeout_sum = 0
-let timeout_squares = 0
-let timeout_min = 1
-let timeout_max = -1
-let delay_sum = 0
-let delay_squares = 0
-let delay_min = 1
-let delay_max = -1
-let first_sum = 0
-let first_squares = 0
-let first_min = 1
-let first_max = -1
-let lead_sum = 0
-let lead_squares = 0
-let lead_min = 1
-let lead_max = -1
-let clear_sum = 0
-let clear_squares = 0
-let clear_min = 1
-let clear_max = -1
-let timer_low_sum = 0
-let timer_low_squares = 0
-let timer_low_min = 1
-let timer_low_max = -1
-let width_sum = 0
-let width_squares = 0
-let width_min = 1
-let width_max = -1
-let forced_width_sum = 0
-let forced_width_squares = 0
-let forced_width_min = 1
-let forced_width_max = -1
+* each quantity's value at each timer, in s
+foreach q timeout delay first lead clear timer_low width forced_width
+  let $q = vector(8)
+end
 * each timer: its first delay and settling delay, then STEP on the first three decisions
 foreach k 1 2 3 4 5 6 7 8
   let ckc_first = -1
@@ -124,11 +95,11 @@ foreach k 1 2 3 4 5 6 7 8
   if ckc_first < 0 or ready_down < 0 or ckc_second < 0
     let failed = failed + 1
   end
-  let first = ckc_first - sample
-  let delay = ckc_second - ready_down
-  let lead = 1
-  let clear = -1
-  let width = 1
+  let first_k = ckc_first - sample
+  let delay_k = ckc_second - ready_down
+  let lead_k = 1
+  let clear_k = -1
+  let width_k = 1
   foreach i 1 2 3
     let up = -1
     let down = -1
@@ -141,17 +112,16 @@ foreach k 1 2 3 4 5 6 7 8
     if up < 0 or down < 0 or ready_up < 0 or ckc_next < 0 or up > 200n
       let failed = failed + 1
     end
-    if up - ready_up < lead
-      let lead = up - ready_up
+    if up - ready_up < lead_k
+      let lead_k = up - ready_up
     end
-    if down - ckc_next > clear
-      let clear = down - ckc_next
+    if down - ckc_next > clear_k
+      let clear_k = down - ckc_next
     end
-    if down - up < width
-      let width = down - up
+    if down - up < width_k
+      let width_k = down - up
     end
   end
-  let timer_low = lead - clear
   * the first trial of the second conversion, forced
   let ckc_stall = -1
   let force_up = -1
@@ -164,147 +134,29 @@ foreach k 1 2 3 4 5 6 7 8
   if ckc_stall < 0 or force_up < ckc_stall or forced_up < force_up or forced_down < 0
     let failed = failed + 1
   end
-  let timeout = force_up - ckc_stall
-  let forced_width = forced_down - forced_up
-  let timeout_sum = timeout_sum + timeout
-  let timeout_squares = timeout_squares + timeout * timeout
-  if timeout < timeout_min
-    let timeout_min = timeout
-  end
-  if timeout > timeout_max
-    let timeout_max = timeout
-  end
-  let delay_sum = delay_sum + delay
-  let delay_squares = delay_squares + delay * delay
-  if delay < delay_min
-    let delay_min = delay
-  end
-  if delay > delay_max
-    let delay_max = delay
-  end
-  let first_sum = first_sum + first
-  let first_squares = first_squares + first * first
-  if first < first_min
-    let first_min = first
-  end
-  if first > first_max
-    let first_max = first
-  end
-  let lead_sum = lead_sum + lead
-  let lead_squares = lead_squares + lead * lead
-  if lead < lead_min
-    let lead_min = lead
-  end
-  if lead > lead_max
-    let lead_max = lead
-  end
-  let clear_sum = clear_sum + clear
-  let clear_squares = clear_squares + clear * clear
-  if clear < clear_min
-    let clear_min = clear
-  end
-  if clear > clear_max
-    let clear_max = clear
-  end
-  let timer_low_sum = timer_low_sum + timer_low
-  let timer_low_squares = timer_low_squares + timer_low * timer_low
-  if timer_low < timer_low_min
-    let timer_low_min = timer_low
-  end
-  if timer_low > timer_low_max
-    let timer_low_max = timer_low
-  end
-  let width_sum = width_sum + width
-  let width_squares = width_squares + width * width
-  if width < width_min
-    let width_min = width
-  end
-  if width > width_max
-    let width_max = width
-  end
-  let forced_width_sum = forced_width_sum + forced_width
-  let forced_width_squares = forced_width_squares + forced_width * forced_width
-  if forced_width < forced_width_min
-    let forced_width_min = forced_width
-  end
-  if forced_width > forced_width_max
-    let forced_width_max = forced_width
-  end
+  let timeout[$k - 1] = force_up - ckc_stall
+  let delay[$k - 1] = delay_k
+  let first[$k - 1] = first_k
+  let lead[$k - 1] = lead_k
+  let clear[$k - 1] = clear_k
+  let timer_low[$k - 1] = lead_k - clear_k
+  let width[$k - 1] = width_k
+  let forced_width[$k - 1] = forced_down - forced_up
 end
 
-* statistics over the timers, in ns
-let timeout_mean = timeout_sum / 8
-let timeout_sigma = sqrt(abs(timeout_squares / 8 - timeout_mean * timeout_mean) * 8 / (8 - 1))
-let timeout_mean_ns = timeout_mean * 1e9
-let timeout_sigma_ns = timeout_sigma * 1e9
-let timeout_lo3_ns = (timeout_mean - 3 * timeout_sigma) * 1e9
-let timeout_hi3_ns = (timeout_mean + 3 * timeout_sigma) * 1e9
-let timeout_min_ns = timeout_min * 1e9
-let timeout_max_ns = timeout_max * 1e9
-print timeout_mean_ns timeout_sigma_ns timeout_lo3_ns timeout_hi3_ns timeout_min_ns timeout_max_ns
-let delay_mean = delay_sum / 8
-let delay_sigma = sqrt(abs(delay_squares / 8 - delay_mean * delay_mean) * 8 / (8 - 1))
-let delay_mean_ns = delay_mean * 1e9
-let delay_sigma_ns = delay_sigma * 1e9
-let delay_lo3_ns = (delay_mean - 3 * delay_sigma) * 1e9
-let delay_hi3_ns = (delay_mean + 3 * delay_sigma) * 1e9
-let delay_min_ns = delay_min * 1e9
-let delay_max_ns = delay_max * 1e9
-print delay_mean_ns delay_sigma_ns delay_lo3_ns delay_hi3_ns delay_min_ns delay_max_ns
-let first_mean = first_sum / 8
-let first_sigma = sqrt(abs(first_squares / 8 - first_mean * first_mean) * 8 / (8 - 1))
-let first_mean_ns = first_mean * 1e9
-let first_sigma_ns = first_sigma * 1e9
-let first_lo3_ns = (first_mean - 3 * first_sigma) * 1e9
-let first_hi3_ns = (first_mean + 3 * first_sigma) * 1e9
-let first_min_ns = first_min * 1e9
-let first_max_ns = first_max * 1e9
-print first_mean_ns first_sigma_ns first_lo3_ns first_hi3_ns first_min_ns first_max_ns
-let lead_mean = lead_sum / 8
-let lead_sigma = sqrt(abs(lead_squares / 8 - lead_mean * lead_mean) * 8 / (8 - 1))
-let lead_mean_ns = lead_mean * 1e9
-let lead_sigma_ns = lead_sigma * 1e9
-let lead_lo3_ns = (lead_mean - 3 * lead_sigma) * 1e9
-let lead_hi3_ns = (lead_mean + 3 * lead_sigma) * 1e9
-let lead_min_ns = lead_min * 1e9
-let lead_max_ns = lead_max * 1e9
-print lead_mean_ns lead_sigma_ns lead_lo3_ns lead_hi3_ns lead_min_ns lead_max_ns
-let clear_mean = clear_sum / 8
-let clear_sigma = sqrt(abs(clear_squares / 8 - clear_mean * clear_mean) * 8 / (8 - 1))
-let clear_mean_ns = clear_mean * 1e9
-let clear_sigma_ns = clear_sigma * 1e9
-let clear_lo3_ns = (clear_mean - 3 * clear_sigma) * 1e9
-let clear_hi3_ns = (clear_mean + 3 * clear_sigma) * 1e9
-let clear_min_ns = clear_min * 1e9
-let clear_max_ns = clear_max * 1e9
-print clear_mean_ns clear_sigma_ns clear_lo3_ns clear_hi3_ns clear_min_ns clear_max_ns
-let timer_low_mean = timer_low_sum / 8
-let timer_low_sigma = sqrt(abs(timer_low_squares / 8 - timer_low_mean * timer_low_mean) * 8 / (8 - 1))
-let timer_low_mean_ns = timer_low_mean * 1e9
-let timer_low_sigma_ns = timer_low_sigma * 1e9
-let timer_low_lo3_ns = (timer_low_mean - 3 * timer_low_sigma) * 1e9
-let timer_low_hi3_ns = (timer_low_mean + 3 * timer_low_sigma) * 1e9
-let timer_low_min_ns = timer_low_min * 1e9
-let timer_low_max_ns = timer_low_max * 1e9
-print timer_low_mean_ns timer_low_sigma_ns timer_low_lo3_ns timer_low_hi3_ns timer_low_min_ns timer_low_max_ns
-let width_mean = width_sum / 8
-let width_sigma = sqrt(abs(width_squares / 8 - width_mean * width_mean) * 8 / (8 - 1))
-let width_mean_ns = width_mean * 1e9
-let width_sigma_ns = width_sigma * 1e9
-let width_lo3_ns = (width_mean - 3 * width_sigma) * 1e9
-let width_hi3_ns = (width_mean + 3 * width_sigma) * 1e9
-let width_min_ns = width_min * 1e9
-let width_max_ns = width_max * 1e9
-print width_mean_ns width_sigma_ns width_lo3_ns width_hi3_ns width_min_ns width_max_ns
-let forced_width_mean = forced_width_sum / 8
-let forced_width_sigma = sqrt(abs(forced_width_squares / 8 - forced_width_mean * forced_width_mean) * 8 / (8 - 1))
-let forced_width_mean_ns = forced_width_mean * 1e9
-let forced_width_sigma_ns = forced_width_sigma * 1e9
-let forced_width_lo3_ns = (forced_width_mean - 3 * forced_width_sigma) * 1e9
-let forced_width_hi3_ns = (forced_width_mean + 3 * forced_width_sigma) * 1e9
-let forced_width_min_ns = forced_width_min * 1e9
-let forced_width_max_ns = forced_width_max * 1e9
-print forced_width_mean_ns forced_width_sigma_ns forced_width_lo3_ns forced_width_hi3_ns forced_width_min_ns forced_width_max_ns
+* statistics over the timers, in ns: mean, sample sigma, mean less and plus three sigma,
+* least and largest
+foreach q timeout delay first lead clear timer_low width forced_width
+  let mean_s = mean($q)
+  let sigma_s = sqrt(mean(($q - mean_s) * ($q - mean_s)) * 8 / (8 - 1))
+  let $q{_}mean_ns = mean_s * 1e9
+  let $q{_}sigma_ns = sigma_s * 1e9
+  let $q{_}lo3_ns = (mean_s - 3 * sigma_s) * 1e9
+  let $q{_}hi3_ns = (mean_s + 3 * sigma_s) * 1e9
+  let $q{_}min_ns = vecmin($q) * 1e9
+  let $q{_}max_ns = vecmax($q) * 1e9
+  print $q{_}mean_ns $q{_}sigma_ns $q{_}lo3_ns $q{_}hi3_ns $q{_}min_ns $q{_}max_ns
+end
 let timers = 8
 let measures_failed = failed
 print timers measures_failed
