@@ -11,11 +11,13 @@ their mismatch cancels. A static preamplifier with a double-tail latch decides, 
 asynchronous timer paces the trials and forces a stalled decision after about 32 ns, and the SAR
 logic is SystemVerilog on sky130_fd_sc_hd. RANGE 0 converts 10 bits over 2.4 Vpp
 differential, RANGE 1 converts 9 bits over 1.2 Vpp at the same LSB of 2.34 mV (1.2 V / 512).
-The macro as it stands is not signed off: the clean run of .ci/run on commit 9fcc728, after the
-DELAY codes were recoded and the step clock given a one-shot, failed three rows at ff_hot
-(:doc:`failures/83-step-set-at-the-comparator-clock`). The electrical characteristics below
-come from the earlier run on commit aecf54d, in which every sign-off configuration ended
-SIGNOFF PASS; the comparator and the switch are not drawn yet (see `What is signed off`_).
+The last clean run of .ci/run on record, on commit 9fcc728, after the DELAY codes were recoded
+and the step clock given a one-shot, failed three rows at ff_hot
+(:doc:`failures/83-step-set-at-the-comparator-clock`); the step clock and the macro benches'
+simulator settings have been mended since (:doc:`failures/84-step-clear-three-cuts`,
+:doc:`failures/85-ckc-latch-held-at-balance`). The electrical characteristics below come from
+the earlier run on commit aecf54d, in which every sign-off configuration ended SIGNOFF PASS;
+the comparator and the switch are not drawn yet (see `What is signed off`_).
 
 Block diagram
 -------------

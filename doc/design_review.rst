@@ -373,12 +373,14 @@ calibration, with findings 23 and 26.
      - The step clock's pulse-width slack at the ss library of 1.76 V was 0.027 ns, with
        no mismatch in the figure.
      - minor
-     - A one-shot ends STEP a fixed time after it rises, at least 5 ns before the next
-       CKC (step_before_ckc), so the low phase is the fastest decision plus at least
-       8.8 ns with three sigma of mismatch. The flow run of the new SDC read pulse-width
-       slacks of +0.671 ns (slow) and +1.354 ns (ss library at 1.76 V), outside CI. Open:
-       in the macro at ff_hot the one-shot's latch can be set at the comparator's clock
-       edge, so the logic takes a stale decision; the clean run of commit 9fcc728 failed
-       dc_linearity, supply_ripple and startup there (doc/failures/83).
-     - flow's pulse-width check at four timing corners; step rows and step_mismatch of
-       signoff/timer.toml
+     - A one-shot ends STEP a fixed time after READY or FORCE falls, at least 5 ns before
+       the next CKC (step_before_ckc), so the low phase is the fastest decision plus at
+       least 8.6 ns with three sigma of mismatch. The one-shot counts from the set, not
+       from the latch, and the clear holds the latch reset from the step's end to the next
+       decision, so no edge can set it (failure notes on the step clock set at the
+       comparator's clock edge and on the step clock's clear). The flow run of the SDC
+       with these phases read pulse-width slacks of +0.671 ns (slow) and +1.354 ns (ss
+       library at 1.76 V), 0 violations and no line delay changed, outside CI.
+     - flow's pulse-width check at four timing corners; step rows, step_mismatch and the
+       rows of the bench with the real comparator (step_after_comparator and
+       one_step_per_comparator_set) of signoff/timer.toml

@@ -129,3 +129,20 @@ aecf54d but one, whose last decision, on a residue of -0.36 LSB, the adopted set
 turned, so its INL was 0.168 LSB against the clean run's 0.835 (A last decision turned by the
 time step, in doc/failures). A chgtol of 1e-15 resolved it too, at 45 to 48% more transient
 iterations, and is not adopted.
+
+xtrtol 1 in place of 2, adopted 2026-12-25. At ff_hot the macro benches with xtrtol 2 lost
+conversions: ``signoff sim`` of the dc and ripple benches there (the step clock of the
+timer's present schematic, the routed logic's output delays) read 5 of 120 conversions with
+no DONE, two in the dc bench's nominal and first mismatch runs and one in the ripple bench at
+RANGE 1. A copy of the first mismatch run with the timer's nodes saved showed the cause: at a
+settling trip the solver took one 0.26 ns step to a point where the timer's CKC latch sat at
+its balance (Q 0.86 V, QB 0.92 V) and the settling ramp's recharge switch half on, and it held
+there with 1 ns steps, where gear damps the latch's own fast regeneration, until the next
+sample edge. The same copy of the ripple run, rerun with more nodes saved, converted, so the
+fault follows the time steps' history. With xtrtol 1, the trtol that the co-simulated logic
+forces and that the reference run uses, the dc bench's four runs at ff_hot read all 68
+conversions, their codes those of the xtrtol 2 runs wherever those converted, and every dc
+row met (INL 0.134 LSB); they took 30% more transient iterations (about 494,000 a run against
+350,000 to 396,000). chgtol 1e-15 with xtrtol 2 read all 88 conversions of the dc and ripple
+benches at ff_hot too, at 45% more iterations, and is not adopted. These runs shared the cores
+with others, so their seconds are not compared.

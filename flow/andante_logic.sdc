@@ -25,22 +25,27 @@ if {$session ni {flow slow slow_hv fast fast_lv}} {
 # Define the step clock
 # In the macro the timer's STEP drives READY and FORCE is held low (STEP already
 # includes FORCE); the logic also accepts a FORCE pulse, so both ports are sources.
-# High: one STEP pulse, which a one-shot ends a fixed time after it rises: the least
-# step_width_ns at DELAY 0 (timer_delay) less three sigma (0.18 ns at most):
-#   ff_cold 2.92 ns (fast, flow), ff_hot_lv 5.36 (fast_lv), ss_cold_hv 3.65
-#   (slow_hv), ss_cold 6.47 (slow; ss_rc_low 6.48, ss_hot 6.91)
+# High: one STEP pulse, which a one-shot ends a fixed time after READY or FORCE falls:
+# the least step_width_ns at DELAY 0 (timer_delay) less three sigma (0.18 ns at most):
+#   ff_cold 2.92 ns (fast, flow), ff_hot_lv 5.39 (fast_lv), ss_cold_hv 3.76
+#   (slow_hv), ss_rc_low 6.64 with mismatch (timer_mismatch, width mean less three
+#   sigma; slow; ss_cold 6.81, ss_hot 7.02 without)
 # Low: from STEP falling to the next STEP, that is STEP's fall ahead of the next CKC,
 # the decision and STEP's lag behind READY: the fastest decision of all, CKC to READY
 # at -500 LSB at ff_cold (0.364 ns, comparator bench, its rise_ckc and rise_ready
 # lines), plus the least step lead less step clear, mean less three sigma
-# (timer_mismatch, its timer_low figures):
-#   fast:    ff_cold 17.66 ns (ff_hot 18.60, ff_rc_high 25.71)
+# (timer_mismatch, its timer_low figures, at ss_rc_low and ff_rc_high; elsewhere
+# timer_delay's step_lead_ns less step_clear_ns, less the three sigma taken off the
+# first one-shot's there, 0.54 ns at ff_cold and 0.65 ns at the two supply crossings):
+#   fast:    ff_cold 17.63 ns (ff_rc_high 25.48)
 #   fast_lv: ff_hot_lv 14.81 ns
-#   slow_hv: ss_cold_hv 20.50 ns
-#   slow:    ss_rc_low 8.81 ns (ss_cold 13.44, ss_hot 15.12)
-# The period is the sum, about the shortest trial at each session's corners.
-set step_high [dict get {flow 2.7 fast 2.7 fast_lv 5.1 slow_hv 3.4 slow 6.2} $session]
-set step_low [dict get {flow 9.1 fast 18.0 fast_lv 15.1 slow_hv 20.8 slow 9.1} $session]
+#   slow_hv: ss_cold_hv 20.52 ns
+#   slow:    ss_rc_low 8.68 ns
+# The period is the sum, about the shortest trial at each session's corners. The
+# flow's own session takes the fast high and the slow low of the first one-shot,
+# 9.1 ns; its period, 11.8 ns, stays under every session's.
+set step_high [dict get {flow 2.7 fast 2.7 fast_lv 5.1 slow_hv 3.4 slow 6.3} $session]
+set step_low [dict get {flow 9.1 fast 18.0 fast_lv 15.1 slow_hv 20.8 slow 9.0} $session]
 create_clock -name step -period [expr {$step_high + $step_low}] -waveform [list 0 $step_high] \
     [get_ports {READY FORCE}]
 set step_period [get_property [get_clocks step] period]

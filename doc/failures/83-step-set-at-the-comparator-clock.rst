@@ -44,7 +44,14 @@ occurs with them at 1 ps. The timer's own benches did not show it: their compara
 raises READY about 3 ns after CKC through kit delay cells, while the comparator at ff_hot
 answers a large residue in under 1 ns, and their runs do not repeat the macro's trials.
 
-Fix: not made yet. The latch must be held cleared from the one-shot's end until CKC has risen
-and settled, so that only READY or FORCE can set it, and a timer bench must drive it from the
-real comparator at the fast corners over many trials, checked against a run with the
-reference settings. Until then the macro is not signed off.
+Fix: the one-shot now counts from the set, not from the latch. Its chain of four inverters
+(three long-channel edges) takes SETB, READY or FORCE inverted, and the clear is SETB and
+the chain's output: on whenever READY and FORCE have been low for the one-shot's delay. So
+from the step's end, through the settling delay and the comparator's clock edge, to the next
+decision, the latch is driven reset and has one state; it holds only its set state, in the
+one-shot after READY or FORCE falls, where a turn would end STEP early but could not raise it.
+Three cuts before it failed (failure note on the step clock's clear, three cuts that failed).
+The timer's benches at all seven corners met every row with it, and a new bench drives it
+from the real comparator on its bias (timer_comparator) over more than 30 trials of large,
+small and tied inputs: no STEP without a set at any corner. The same copy of the dc bench at
+ff_hot read all 44 trials with STEP after READY or FORCE.

@@ -83,3 +83,5 @@ Each note below is a failure met while building the macro, with its cause and fi
    81-event-driven-state-between-runs
    82-line-delays-spread-the-time-points
    83-step-set-at-the-comparator-clock
+   84-step-clear-three-cuts
+   85-ckc-latch-held-at-balance
