@@ -85,3 +85,4 @@ Each note below is a failure met while building the macro, with its cause and fi
    83-step-set-at-the-comparator-clock
    84-step-clear-three-cuts
    85-ckc-latch-held-at-balance
+   86-power-part-at-trtol-one
