@@ -325,7 +325,9 @@ calibration, with findings 23 and 26.
        the corner's latest unit-line delay after STEP, so each corner's recovery is its
        own (7.2 ns at ss_rc_low, 12.0 ns at ss_cold); the comparator configuration runs
        the RC crossings too. The worst shift read 0.0117 LSB (ss_rc_low), with no
-       change to the circuit (doc/failures/80 and 81).
+       change to the circuit (doc/failures/80 and 81); with the step clock's one-shot
+       counted from READY or FORCE it read 0.0137 LSB there (clean run of commit a3b0d9b,
+       schematic).
      - comparator_memory at seven corners, at most 0.1 LSB
    * - 35
      - The timer had no mismatch run: eight timers in one deck at ss_rc_low read a

@@ -146,3 +146,10 @@ row met (INL 0.134 LSB); they took 30% more transient iterations (about 494,000 
 350,000 to 396,000). chgtol 1e-15 with xtrtol 2 read all 88 conversions of the dc and ripple
 benches at ff_hot too, at 45% more iterations, and is not adopted. These runs shared the cores
 with others, so their seconds are not compared.
+
+The clean run of .ci/run on commit a3b0d9b (2026-12-25), the first with xtrtol 1, read the dc
+bench's seventeen codes at tt as the reference run above did, 33 to 992 and 480, with
+conversion times of 240.3 to 242.3 ns against the reference's 239.3 to 241.4 ns on the deck
+before the step clock's change; make reference itself was not rerun on this tree. In the same
+run the power bench's second part failed under xtrtol 1 (failure note on the power bench's
+second part at trtol 1).
