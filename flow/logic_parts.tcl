@@ -374,7 +374,10 @@ proc parts::wrap {words {width 12}} {
 }
 
 # The gate-level rest of one part: the cells outside it, the bridge inputs held through the
-# unknown band as a receiver with hysteresis would hold them
+# unknown band as a receiver with hysteresis would hold them. The shim sets the inputs before
+# any process starts, so the holding process runs once at time zero as well: one that only
+# waited for a change left every input x, and the rest's flops never reset, until the first
+# input moved.
 proc parts::rest_verilog {cells inputs outputs rest part} {
     set lines [list "// Gate-level rest of andante_logic around power part $part" "" \
                    "`timescale 1ns/100ps" "" "module power_rest ("]
@@ -396,9 +399,9 @@ proc parts::rest_verilog {cells inputs outputs rest part} {
     }
     lappend lines "    wire \[[expr {$width - 1}]:0\] pins;" "    reg  \[[expr {$width - 1}]:0\] held;" \
         "    integer index;" "" "    assign pins = {[join $chunks {, }]};" "" \
-        "    always @(pins)" "        for (index = 0; index < $width; index = index + 1)" \
+        "    always begin" "        for (index = 0; index < $width; index = index + 1)" \
         "            if (pins\[index\] === 1'b0 || pins\[index\] === 1'b1)" \
-        "                held\[index\] = pins\[index\];" ""
+        "                held\[index\] = pins\[index\];" "        @(pins);" "    end" ""
 
     set declared {}
     set index 0

@@ -2,7 +2,7 @@
 
 andante is a 10-bit, 1 MS/s differential SAR ADC hard macro for a SKY130 microcontroller. Its capacitive DAC is built from unit capacitors that can be reassigned among the SAR trial groups after fabrication, through a scan register, so that their mismatch cancels. It offers two input ranges (10 bits over 2.4 Vpp, or 9 bits over 1.2 Vpp at the same 2.34 mV LSB) and holds its codes while the MCU's logic disturbs the shared supply.
 
-The macro is signed off only by a clean run of .ci/run whose `signoff` lines end SIGNOFF PASS. The last such run on record here, on commit 9fcc728 (DELAY codes recoded so that the default is the shortest, the routed logic's output delays in every macro bench, a one-shot step clock), failed three rows at ff_hot: the step clock's latch could be set at the comparator's clock edge, so the logic took a stale decision (doc/failures/83-step-set-at-the-comparator-clock.rst). Since then the step clock's one-shot counts from READY or FORCE, so its latch is driven reset between steps (doc/failures/84-step-clear-three-cuts.rst), a new timer bench clocks the real comparator, and the macro benches run with trtol 1, under which the timer's CKC latch no longer sits at its balance through a settling trip at ff_hot (doc/failures/85-ckc-latch-held-at-balance.rst). The clean run of .ci/run on commit a3b0d9b, which holds those changes, met every row of the macro at tt, ss_cold and ff_hot, and every block configuration ended SIGNOFF PASS, but it failed power_codes at tt: the power bench's second part of the logic as transistors read code 1023 for 700 under trtol 1, and 703 under trtol 2 (doc/failures/86-power-part-at-trtol-one.rst), so the macro is not signed off. Outside CI, on that tree: the timer and comparator configurations end SIGNOFF PASS at their seven corners; the flow reads 0 violations with no line delay changed; and at ff_hot the dc bench's four runs with trtol 1 (schematic blocks, extracted array) meet every dc row (INL 0.134 LSB) with all 68 conversions; with the settings before, trtol 2, the startup bench met its row at ff_hot and the convert bench the function row at ff_hot and ss_cold. Every configuration in signoff/ ended SIGNOFF PASS in the earlier run named under Results, on commit aecf54d: every row of the specification is met, the comparator, sampling, timer and DAC-array blocks pass their own rows, and the four planted faults are caught. Two of the project's own cost bars stay unmet on the pending list (the sign-off's 296.4 CPU-minutes of ngspice against 250, though .ci/run now ends within its 60 minutes, and a scan-in that costs about ten conversions of simulation time), and the comparator and the bootstrapped switch are not drawn yet, so their locked limits have no configuration. Every analog block is drawn as transistors and the whole macro converts in ngspice at every corner, with the SAR logic co-simulated from its RTL. One side's DAC array is drawn in Magic, signed off extracted on its own (signoff/dac_array.toml), and its extraction stands in both sides of the macro in every macro bench and in the model's block simulations; the other blocks are schematics with estimated wire loads. A real-number SystemVerilog model around the same RTL takes its parameters from block simulations at each corner and judges the linearity after reassignment over 20 array draws; the MCU's calibration procedure and the assignment search are Python (model/). The integrator's document is the datasheet, doc/datasheet.rst.
+The macro is signed off only by a clean run of .ci/run whose `signoff` lines end SIGNOFF PASS. The last such run on record here, on commit 9fcc728 (DELAY codes recoded so that the default is the shortest, the routed logic's output delays in every macro bench, a one-shot step clock), failed three rows at ff_hot: the step clock's latch could be set at the comparator's clock edge, so the logic took a stale decision (doc/failures/83-step-set-at-the-comparator-clock.rst). Since then the step clock's one-shot counts from READY or FORCE, so its latch is driven reset between steps (doc/failures/84-step-clear-three-cuts.rst), a new timer bench clocks the real comparator, and the macro benches run with trtol 1, under which the timer's CKC latch no longer sits at its balance through a settling trip at ff_hot (doc/failures/85-ckc-latch-held-at-balance.rst). The clean run of .ci/run on commit a3b0d9b, which holds those changes, met every row of the macro at tt, ss_cold and ff_hot, and every block configuration ended SIGNOFF PASS, but it failed power_codes at tt: the power bench's second part of the logic as transistors read code 1023 for 700 under trtol 1, and 703 under trtol 2. The cause was the bench: the input holder of the logic in Icarus waited for a first input change, and the first was the logic's reset entering the receivers' unknown band, so the rest's kit flops were never reset. The holder, of the power bench's rest and of the co-simulation view of every macro bench, now runs at time zero too, and a test in tests/power.test fails with the holder before (doc/failures/86-power-part-at-trtol-one.rst). With it, `signoff sim signoff/adc.toml power --corner tt` read 146.4 uW with each moving part's code 703 for 700 (power_codes 0 LSB), and the convert and startup benches at tt met the function and startup rows (0 LSB each), on the tree of the commit that made the fix (extracted array); the whole of .ci/run has not run on it here. Outside CI, on commit a3b0d9b: the timer and comparator configurations end SIGNOFF PASS at their seven corners; the flow reads 0 violations with no line delay changed; and at ff_hot the dc bench's four runs with trtol 1 (schematic blocks, extracted array) meet every dc row (INL 0.134 LSB) with all 68 conversions; with the settings before, trtol 2, the startup bench met its row at ff_hot and the convert bench the function row at ff_hot and ss_cold. Every configuration in signoff/ ended SIGNOFF PASS in the earlier run named under Results, on commit aecf54d: every row of the specification is met, the comparator, sampling, timer and DAC-array blocks pass their own rows, and the four planted faults are caught. Two of the project's own cost bars stay unmet on the pending list (the sign-off's 296.4 CPU-minutes of ngspice against 250, though .ci/run now ends within its 60 minutes, and a scan-in that costs about ten conversions of simulation time), and the comparator and the bootstrapped switch are not drawn yet, so their locked limits have no configuration. Every analog block is drawn as transistors and the whole macro converts in ngspice at every corner, with the SAR logic co-simulated from its RTL. One side's DAC array is drawn in Magic, signed off extracted on its own (signoff/dac_array.toml), and its extraction stands in both sides of the macro in every macro bench and in the model's block simulations; the other blocks are schematics with estimated wire loads. A real-number SystemVerilog model around the same RTL takes its parameters from block simulations at each corner and judges the linearity after reassignment over 20 array draws; the MCU's calibration procedure and the assignment search are Python (model/). The integrator's document is the datasheet, doc/datasheet.rst.
 
 ## Block diagram
 
