@@ -30,9 +30,9 @@ build/logic/andante_logic.vvp: $(RTL)
 	@mkdir -p build/logic
 	iverilog -g2012 -s andante_logic -o $@ $(RTL)
 
-build/logic/andante_logic_cosim.vvp: $(RTL) rtl/cosim/andante_logic_cosim.sv
+build/logic/andante_logic_cosim.vvp: $(RTL) rtl/cosim/held_inputs.sv rtl/cosim/andante_logic_cosim.sv
 	@mkdir -p build/logic
-	iverilog -g2012 -s andante_logic_cosim -o $@ $(RTL) rtl/cosim/andante_logic_cosim.sv
+	iverilog -g2012 -s andante_logic_cosim -o $@ $(RTL) rtl/cosim/held_inputs.sv rtl/cosim/andante_logic_cosim.sv
 
 # the real-number model around the same RTL, built by Verilator for the model bench
 MODEL := model/andante_side.sv model/andante_comparator.sv model/andante_timer.sv model/andante_model.sv model/model_bench.sv

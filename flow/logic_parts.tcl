@@ -32,6 +32,9 @@ namespace eval parts {
     # under that
     variable connections 398
     variable group 64
+    # the co-simulation view's holder of the inputs through the bridges' unknown band
+    variable holder [file join [file dirname [file dirname [file normalize [info script]]]] \
+                         rtl cosim held_inputs.sv]
 }
 
 proc parts::read_file {path what} {
@@ -374,10 +377,7 @@ proc parts::wrap {words {width 12}} {
 }
 
 # The gate-level rest of one part: the cells outside it, the bridge inputs held through the
-# unknown band as a receiver with hysteresis would hold them. The shim sets the inputs before
-# any process starts, so the holding process runs once at time zero as well: one that only
-# waited for a change left every input x, and the rest's flops never reset, until the first
-# input moved.
+# unknown band by the co-simulation view's holder (rtl/cosim/held_inputs.sv)
 proc parts::rest_verilog {cells inputs outputs rest part} {
     set lines [list "// Gate-level rest of andante_logic around power part $part" "" \
                    "`timescale 1ns/100ps" "" "module power_rest ("]
@@ -397,11 +397,8 @@ proc parts::rest_verilog {cells inputs outputs rest part} {
     for {set start [expr {(($width - 1) / 32) * 32}]} {$start >= 0} {incr start -32} {
         lappend chunks in_[expr {$start / 32}]
     }
-    lappend lines "    wire \[[expr {$width - 1}]:0\] pins;" "    reg  \[[expr {$width - 1}]:0\] held;" \
-        "    integer index;" "" "    assign pins = {[join $chunks {, }]};" "" \
-        "    always begin" "        for (index = 0; index < $width; index = index + 1)" \
-        "            if (pins\[index\] === 1'b0 || pins\[index\] === 1'b1)" \
-        "                held\[index\] = pins\[index\];" "        @(pins);" "    end" ""
+    lappend lines "    wire \[[expr {$width - 1}]:0\] held;" "" \
+        "    held_inputs #(.WIDTH($width)) hold (.pins({[join $chunks {, }]}), .held(held));" ""
 
     set declared {}
     set index 0
@@ -549,8 +546,15 @@ proc parts::part_spice {cells graph kit caps order inside part vvp} {
     return [list [join $lines "\n"] $inputs $outputs $total]
 }
 
-proc parts::main {json_path kit_spice verilog_dir liberty cosim_spice held moving_count quiet_count outdir} {
+# A rest's Verilog, the kit's cells and the holder of its inputs into an Icarus image
+proc parts::compile_rest {source cells_v vvp} {
     variable flop_delay
+    variable holder
+    exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#$flop_delay -s power_rest -o $vvp \
+        $holder $source $cells_v
+}
+
+proc parts::main {json_path kit_spice verilog_dir liberty cosim_spice held moving_count quiet_count outdir} {
     foreach count [list $moving_count $quiet_count] {
         if {![string is integer -strict $count] || $count < 1} {
             error "a number of parts must be a positive integer, not '$count'"
@@ -618,7 +622,7 @@ proc parts::main {json_path kit_spice verilog_dir liberty cosim_spice held movin
         write_file [file join $outdir part$part.spice] "$text\n"
         set source [file join $outdir rest$part.v]
         write_file $source "[rest_verilog $cells $inputs $outputs $rest $part]\n"
-        exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#$flop_delay -s power_rest -o $vvp $source $cells_v
+        compile_rest $source $cells_v $vvp
         lappend summary [format "part %d %s %d %d %d %d %.2f" $part $kind [llength $members] $mos \
                              [llength $inputs] [llength $outputs] $load]
         lappend summary "cells $part [join [lsort -dictionary $members]]"

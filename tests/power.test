@@ -189,28 +189,29 @@ test partition-1 {every cell in one part, parts of about equal MOSFETs} -body {
     list [lsort [concat {*}$parts]] $sizes
 } -result {{x1 x2 x3 x4 x5 x6 x7 x8} {48 24}}
 
-# The rest in Icarus under ngspice's shim: a kit buffer of an input that is high from the start,
-# and a kit flop whose reset is low from the start, its reset released slowly through the
-# receiver's unknown band at 10 ns, and an inverter of an input that first moves at 20 ns. The
-# shim sets the inputs before any process starts, so a holder that only waited for a change
-# held every input x, and left the buffer's output unreported, until the first input moved.
-# The bridges list each vector most significant bit first, as the parts' decks do.
+# The rest in Icarus under ngspice's shim, with the parts' own bridges: a kit buffer of an input
+# that is high from the start, and a kit flop whose reset is low from the start, its reset
+# released slowly through the receiver's unknown band at 10 ns, and an inverter of an input that
+# first moves at 20 ns. The shim sets the inputs before any process starts, so a holder that only
+# waited for a change held every input x, and left the buffer's output unreported, until the
+# first input moved. The bridges list each vector most significant bit first, as the parts' decks do.
 set holder_cells {
     x1 {sky130_fd_sc_hd__dfrtp_1 24 {CLK {CK input} D {D input} RESET_B {RST_N input} Q {q output}}}
     x2 {sky130_fd_sc_hd__inv_1 2 {A {M input} Y {m_n output}}}
     x3 {sky130_fd_sc_hd__buf_1 4 {A {D input} X {d_b output}}}
 }
 set holder_deck {* the rest's holder at time zero
+.param vdd=1.8
 vrst rst 0 pwl(0 0 10n 0 15n 1.8)
 vck ck 0 0
 vd d 0 1.8
 vm m 0 pwl(0 0 20n 0 20.1n 1.8)
 arx [rst ck d m] [d_rst d_ck d_d d_m] receiver
-.model receiver adc_bridge(in_low=0.72 in_high=1.08 rise_delay=10p fall_delay=10p)
+.model receiver RECEIVER
 arest [d_m d_d d_ck d_rst] [d_d_b d_m_n d_q] rest
 .model rest d_cosim simulation="ivlng" sim_args=["VVP"] delay=10p
 adrv [d_d_b d_m_n d_q] [d_b m_n q] driver
-.model driver dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=100p t_fall=100p)
+.model driver DRIVER
 .control
 tran 0.1n 40n
 meas tran d_b_early find v(d_b) at=5n
@@ -228,10 +229,10 @@ test holder-1 {the rest holds its inputs from time zero: a buffer of a high inpu
     set verilog [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
     parts::write_cells $verilog [file join $folder cells.v]
     set vvp [file join $folder rest.vvp]
-    exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.3 -s power_rest -o $vvp $source \
-        [file join $folder cells.v]
+    parts::compile_rest $source [file join $folder cells.v] $vvp
     set deck [file join $folder holder.sp]
-    write_text $deck [string map [list VVP $vvp] $holder_deck]
+    write_text $deck [string map [list VVP $vvp RECEIVER $parts::receiver DRIVER $parts::driver] \
+                          $holder_deck]
     set log [exec ngspice -b $deck 2>@1]
     set levels {}
     foreach name {d_b_early q_late m_n_late} {

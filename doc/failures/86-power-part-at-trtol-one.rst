@@ -26,9 +26,9 @@ and the rest's outputs came out x. Under xtrtol 2 the same deck read 5.0 uW; whi
 moved first there was not traced. The co-simulation view of the other macro benches has the
 same holder; whether an input moves there before the reset's release was not checked.
 
-Fix: the holding process of the rest (flow/logic_parts.tcl) and of the co-simulation view
-(rtl/cosim/andante_logic_cosim.sv) runs once at time zero and then waits for a change, so
-every input is known from the start. The second part's deck with the mended rest, under
+Fix: the holding process runs once at time zero and then waits for a change, so every input
+is known from the start. It was written twice, in the rest that flow/logic_parts.tcl writes
+and in the co-simulation view; both now instantiate one module, rtl/cosim/held_inputs.sv. The second part's deck with the mended rest, under
 xtrtol 1, read code 703 for 700 and drew 5.0 uW in the part (VDD 65.3 uW, reference 64.0 uW;
 run straight through ngspice outside CI, extracted array). The whole power bench at tt with
 the mended generator (signoff sim, outside CI) read 146.4 uW, each moving part's code 703 for

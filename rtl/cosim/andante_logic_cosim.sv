@@ -27,23 +27,13 @@ module andante_logic_cosim (
     output logic        SCAN_OUT
 );
 
-    // Hold each input through the bridge's unknown band
-    // The bridge reports x between its thresholds, and Icarus takes 0 to x and x to 1 as two rising
-    // edges, so every input keeps its last known level there, as a receiver with hysteresis would.
-    // The shim sets the inputs before any process starts, so the process also runs once at time
-    // zero: one that only waited for a change would hold x, and keep the core out of reset, until
-    // the first input moved.
-    logic [9:0] pins;
+    // Hold each input through the bridge's unknown band (held_inputs.sv)
     logic [9:0] held;
 
-    assign pins = {RST_N, TRACK, READY, FORCE, DEC, RANGE, TEST, SCAN_CLK, SCAN_EN, SCAN_IN};
-
-    always begin
-        for (int index = 0; index < 10; index++)
-            if (pins[index] === 1'b0 || pins[index] === 1'b1)
-                held[index] = pins[index];
-        @(pins);
-    end
+    held_inputs #(.WIDTH(10)) hold (
+        .pins({RST_N, TRACK, READY, FORCE, DEC, RANGE, TEST, SCAN_CLK, SCAN_EN, SCAN_IN}),
+        .held(held)
+    );
 
     andante_logic core (
         .RST_N(held[9]), .TRACK(held[8]), .READY(held[7]), .FORCE(held[6]), .DEC(held[5]),

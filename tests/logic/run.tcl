@@ -45,7 +45,7 @@ proc finish {} {
 puts "compiling the co-simulation view"
 record "co-simulation view compiles" [expr {![catch {
     exec iverilog -g2012 -s andante_logic_cosim -o [file join $build tb_cosim_view.vvp] \
-        rtl/andante_logic.sv rtl/cosim/andante_logic_cosim.sv
+        rtl/andante_logic.sv rtl/cosim/held_inputs.sv rtl/cosim/andante_logic_cosim.sv
 } message]}]
 
 # Compile the RTL with the model's array, comparator and timer, and the testbench
