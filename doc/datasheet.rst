@@ -11,13 +11,10 @@ their mismatch cancels. A static preamplifier with a double-tail latch decides, 
 asynchronous timer paces the trials and forces a stalled decision after about 32 ns, and the SAR
 logic is SystemVerilog on sky130_fd_sc_hd. RANGE 0 converts 10 bits over 2.4 Vpp
 differential, RANGE 1 converts 9 bits over 1.2 Vpp at the same LSB of 2.34 mV (1.2 V / 512).
-The last clean run of .ci/run on record, on commit 9fcc728, after the DELAY codes were recoded
-and the step clock given a one-shot, failed three rows at ff_hot
-(:doc:`failures/83-step-set-at-the-comparator-clock`); the step clock and the macro benches'
-simulator settings have been mended since (:doc:`failures/84-step-clear-three-cuts`,
-:doc:`failures/85-ckc-latch-held-at-balance`). The electrical characteristics below come from
-the earlier run on commit aecf54d, in which every sign-off configuration ended SIGNOFF PASS;
-the comparator and the switch are not drawn yet (see `What is signed off`_).
+The electrical characteristics below come from the clean run of .ci/run on commit bb7ef8c,
+with the routed logic's own output delays in every macro bench, the step clock's one-shot and
+the macro benches at xtrtol 1, in which every sign-off configuration ended SIGNOFF PASS; the
+comparator and the switch are not drawn yet (see `What is signed off`_).
 
 Block diagram
 -------------
@@ -97,8 +94,8 @@ switches 7.68 ns after the step clock, at tt 3.62 ns.
 Electrical characteristics
 --------------------------
 
-Figures come from the CI run, the run of .ci/run on a clean clone of commit aecf54d that
-started at 07:32 UTC on 2026-12-25 and ended with exit 0 after 41.7 minutes; all 29 rows of the
+Figures come from the CI run, the run of .ci/run on a clean clone of commit bb7ef8c that
+started at 23:11 UTC on 2026-12-25 and ended with exit 0 after 71.3 minutes; all 30 rows of the
 macro's table were met in it. Its dc and ripple benches sample at 1.63 MS/s (a 612.5 ns period,
 250 ns high), every other macro bench at 1 MS/s. Its macro benches simulated the drawn array's
 extraction in both sides, with the other analog blocks as schematics with estimated wire loads
@@ -113,17 +110,17 @@ typ is tt.
    :header: "Parameter", "Conditions", "Min", "Typ", "Max", "Limit", "Source"
    :widths: 18, 24, 10, 12, 10, 10, 16
 
-   "Conversion time", "CLK falling edge to DONE, worst of 17", "224.3 ns (ss_cold)", "241.2 ns", "234.5 ns (ff_hot)", "700 ns max", "CI run, extracted array"
-   "INL", "16 DC inputs at code centres, reset map, no trim, end-point line, 1.63 MS/s", "0.084 LSB (tt)", "0.084 LSB", "0.835 LSB (ss_cold, see below)", "2 LSB max", "CI run, extracted array"
-   "INL with kit mismatch", "the same, tt, three fixed seeds", "0.084 LSB", "0.084 LSB (median of 3)", "0.992 LSB (reads the quantiser, see below)", "2 LSB max", "CI run, extracted array"
+   "Conversion time", "CLK falling edge to DONE, worst of 17", "227.8 ns (ss_cold)", "242.3 ns", "236.5 ns (ff_hot)", "700 ns max", "CI run, extracted array"
+   "INL", "16 DC inputs at code centres, reset map, no trim, end-point line, 1.63 MS/s", "0.084 LSB (tt)", "0.084 LSB", "0.168 LSB (ss_cold, see below)", "2 LSB max", "CI run, extracted array"
+   "INL with kit mismatch", "the same, tt, three fixed seeds", "0.084 LSB", "0.084 LSB (median of 3)", "0.084 LSB (reads the quantiser, see below)", "2 LSB max", "CI run, extracted array"
    "Gain error", "slope of the end-point line against 2.34 mV, magnitude", "1.10 % (ss_cold)", "1.51 %", "1.90 % (ff_hot)", "4 % max", "CI run, extracted array"
    "DC code error", "both ranges, scrambled map, beyond the gain allowance", "0 LSB", "0 LSB", "0 LSB", "2 LSB max", "CI run, extracted array"
    "Running code error", "125 kHz sine at 1 MS/s, beyond the gain allowance", "", "0 LSB", "", "2 LSB max, tt", "CI run, extracted array"
    "Start-up error", "first two conversions after the supplies ramp from zero", "0 LSB", "0 LSB", "0 LSB", "2 LSB max", "CI run, extracted array"
    "Supply ripple error", "30 mVpp at 5 MHz and switching logic, both ranges, against quiet codes, 1.63 MS/s", "0 LSB (ff_hot)", "0 LSB", "1 LSB (ss_cold, at the limit)", "1 LSB max", "CI run, extracted array"
    "Comparator noise", "input referred, .noise estimate on the preamplifier, latch left out", "0.173 LSB rms (ss_cold)", "0.202 LSB rms", "0.246 LSB rms (ff_hot)", "0.45 max (stretch 0.3)", "CI run, schematic"
-   "Power", "1 MS/s, VDD and reference with the ladders, logic as 2,063 kit cells", "110.7 uW (ss_cold: 51.6 VDD, 59.1 reference; power corner run)", "141.9 uW (77.9 VDD with 21.7 in the logic, 64.0 reference)", "190.6 uW (ff_hot: 119.4 VDD, 71.1 reference; power corner run)", "600 uW max, tt", "CI run and power corner run, extracted array"
-   "Reference recovery", "reference at the pins at every comparator clock and later sample edge of the dc bench, against its level at the first sample edge, as a code error at full scale", "0.012 LSB (ss_cold)", "0.013 LSB", "0.034 LSB (ff_hot)", "0.25 LSB max", "CI run, extracted array"
+   "Power", "1 MS/s, VDD and reference with the ladders, logic as 2,063 kit cells", "110.7 uW (ss_cold: 51.6 VDD, 59.1 reference; power corner run)", "146.4 uW (82.4 VDD with 22.0 in the logic, 64.0 reference)", "190.6 uW (ff_hot: 119.4 VDD, 71.1 reference; power corner run)", "600 uW max, tt", "CI run and power corner run, extracted array"
+   "Reference recovery", "reference at the pins at every comparator clock and later sample edge of the dc bench, against its level at the first sample edge, as a code error at full scale", "0.012 LSB (tt)", "0.012 LSB", "0.017 LSB (ff_hot)", "0.25 LSB max", "CI run, extracted array"
    "Array settling", "drawn array on its own", "", "", "0.017 LSB (ss_cold)", "0.25 LSB max", "CI run, extracted layout"
    "INL after reassignment", "searched map, transitions with noise off, worst of 20 draws, either range", "0.1476 LSB (ss_cold)", "0.1517 LSB (draw 16, RANGE 0)", "0.1558 LSB (ff_hot)", "1 LSB max (stretch 0.5)", "model runs"
    "INL before reassignment", "reset map, the same", "0.1476 LSB (ss_cold)", "0.1517 LSB", "0.1558 LSB (ff_hot)", "printed beside it", "model runs"
@@ -132,17 +129,18 @@ typ is tt.
    "Weight estimate error", "rms over 126 units, each side's mean taken out, worst of 20 draws", "0.0216 LSB (ss_cold)", "0.0231 LSB", "0.0258 LSB (ff_hot)", "none", "model runs"
    "Model against transistors", "largest code difference on the 16 DC linearity inputs", "0 LSB", "0 LSB (all 16 codes equal)", "0 LSB", "1 LSB max, tt", "CI run, dc bench's agreement step; model against extracted array"
 
-The INL at ss_cold carries one code that the simulator's step history decides. At the
-input near the centre of code 166 the last decision is taken on -0.36 LSB, and with the
-sign-off's simulator settings the latch's regeneration is integrated in steps of about twice
-its time constant, so that decision came out positive in the CI run (code 163). The whole dc
-bench at ss_cold with the reference run's settings read the same sixteen codes but that one,
-162, and an INL of 0.168 LSB (:doc:`failures/75-last-decision-turned-by-the-time-step`). The INL of mismatch
-sample 2 reads the quantiser: the sample's offset (its lowest code reads 27 where the nominal
-devices read 33) moves every transition, so some of its inputs sit near one. The supply ripple
-error of 1 LSB at ss_cold is of the same kind as the INL's moved code: the ripple bench at
-ss_cold in RANGE 0 with the reference run's settings read the two quiet codes at all eighteen
-conversions (0 LSB); RANGE 1 has not been run with those settings.
+At ss_cold the input near the centre of code 166 takes its last decision on -0.36 LSB. With
+the settings before xtrtol 1 the latch's regeneration was integrated in steps of about twice
+its time constant, and that decision came out positive in the clean run of commit aecf54d
+(code 163, INL 0.835 LSB), where the reference run's settings read 162 and 0.168 LSB
+(:doc:`failures/75-last-decision-turned-by-the-time-step`); in the CI run, at xtrtol 1, the INL
+at ss_cold is 0.168 LSB. The INL with kit mismatch reads the quantiser: each sample's offset
+(its lowest code reads 34, 27 and 38 where the nominal devices read 33) moves every
+transition, so an input can sit near one; in the CI run every sample's codes moved alike. The
+supply ripple error of 1 LSB at ss_cold, at the limit, may be of the kind of the moved code:
+with the settings before, the ripple bench at ss_cold in RANGE 0 with the reference run's
+settings read the two quiet codes at all eighteen conversions (0 LSB); it has not been run with
+those settings under xtrtol 1, nor in RANGE 1.
 
 In every model run the search's keep rule kept the reset map in all 20 draws, so the INL after
 reassignment equals the INL before it in every draw: with this array's spread, no searched map
@@ -160,7 +158,7 @@ schematic, CI run). The model runs simulated these block parameters:
    "Top-plate parasitic (P side, with switch and comparator)", "42.747 fF", "51.479 fF", "55.202 fF"
    "Comparator noise, input referred (.noise estimate)", "405.86 uV rms", "474.29 uV rms", "576.45 uV rms"
    "Unit sigma (128 units, kit mismatch, seed 1)", "0.0945 %", "0.0963 %", "0.0981 %"
-   "ngspice CPU time of the block simulations", "75.3 s", "71.4 s", "65.1 s"
+   "ngspice CPU time of the block simulations", "64.8 s", "63.4 s", "67.8 s"
 
 Interface requirements
 ----------------------
@@ -200,9 +198,7 @@ CLK and reset
    capacitors, with about 54 ns to spare for a forced decision (that crossing's timeout is
    35.8 ns, timer_timeout, schematic). The conversion time of each code, sample edge to DONE, in ns, from one conversion
    a cell (the convert bench in RANGE 0 at -1.0, 0 and +1.0 V for DELAY 3, 1 and 2; the dc
-   bench's worst of 17 for DELAY 0): tt, ss_cold and ff_hot from the clean run of .ci/run on
-   commit 9fcc728 (whose convert bench met the function row at all three; the run failed
-   elsewhere at ff_hot, see the note above), the crossings from
+   bench's worst of 17 for DELAY 0): tt, ss_cold and ff_hot from the CI run, the crossings from
    ``make crossings``' convert bench (doc/crossings.rst) and, for DELAY 0, the dc bench at
    ff_rc_high and ss_cold_hv before the timer's recoding (:doc:`crossings`), all on the extracted
    array. DELAY 3 at ff with high R and C ends at 602.2 ns, within the 700 ns low phase; the
@@ -213,23 +209,23 @@ CLK and reset
       :header: "Code", "tt", "ss_cold", "ff_hot", "ss_cold_hv", "ff_hot_lv", "ss_rc_low", "ff_rc_high", "Low phase"
       :widths: 10, 10, 10, 10, 10, 10, 10, 10, 12
 
-      "DELAY 0", "237.8", "228.2", "235.0 (two codes wrong, see the note above)", "258.4", "", "", "308.8", "362.5 ns"
-      "DELAY 1", "316.1", "292.4", "312.4", "339.7", "286.4", "223.7", "411.0", "475 ns"
-      "DELAY 2", "393.4", "367.8", "382.4", "417.8", "348.2", "281.2", "505.8", "575 ns"
-      "DELAY 3", "469.1", "448.3", "458.5", "504.1", "420.2", "338.7", "602.2", "700 ns"
+      "DELAY 0", "242.3", "227.8", "236.5", "258.4", "", "", "308.8", "362.5 ns"
+      "DELAY 1", "318.6", "292.4", "312.4", "339.7", "286.4", "223.7", "411.0", "475 ns"
+      "DELAY 2", "393.3", "368.2", "382.4", "417.8", "348.2", "281.2", "505.8", "575 ns"
+      "DELAY 3", "469.7", "448.5", "459.1", "504.1", "420.2", "338.7", "602.2", "700 ns"
 
-   In that run's convert bench every code converted within the function envelope at tt,
-   ss_cold and ff_hot (worst 1 LSB beyond the gain allowance, at ss_cold), and at the four
-   crossings. Every macro bench delays the logic's outputs by their routed arrivals (see
+   In the CI run's convert bench every code converted within the function envelope at tt,
+   ss_cold and ff_hot (0 LSB beyond the gain allowance at each), and at the four crossings in
+   ``make crossings``. Every macro bench delays the logic's outputs by their routed arrivals (see
    Operating range). The dc and ripple benches run at 1.63 MS/s, and every other macro bench at
    1 MS/s. At DELAY 0 the longest conversion was the 308.8 ns of the dc bench at ff with high
    resistors and capacitors (1.98 V, 85 C, ``signoff sim signoff/crossings/macro.toml dc
    --corner ff_rc_high``, outside CI, extracted array, before the timer's recoding, which kept
    DELAY 0's delay within 0.5 %), 54 ns before CLK rises. The reference recovers within the shorter low phase: in the dc bench of
    the CI run the differential reference at the macro's pins departed from its level at the
-   first sample edge by at most 0.5 uV (tt) at the later sample edges and 0.079 mV (ff_hot) at
-   the comparator clocks (reference_recovery, 0.034 LSB at ff_hot as a code error at full
-   scale, 0.25 LSB max). Power is stated at 1 MS/s; at 1.63 MS/s the share that scales with the
+   first sample edge by at most 0.017 LSB as a code error at full scale (reference_recovery,
+   ff_hot, 0.25 LSB max); in the clean run of commit aecf54d that was 0.5 uV (tt) at the later
+   sample edges and 0.079 mV (ff_hot) at the comparator clocks. Power is stated at 1 MS/s; at 1.63 MS/s the share that scales with the
    rate (the unit drivers, the logic and the comparator's clocked part) rises with it, and no
    power bench has run at that rate. Every macro bench tracks for 250 ns. Hold RST_N low while
    the supplies ramp. The startup bench ramps the supplies in 2 us with CLK high, releases
@@ -239,7 +235,7 @@ Scan
    The logic's constraints (flow/andante_logic.sdc) set the scan timing below; the flow bench
    times the routed logic against them at four corners (the slow and fast libraries, the ss
    library at 1.76 V and the ff library at 1.65 V) with a 5 % derate, with no negative slack
-   (the flow bench in the CI run: setup +0.387 ns, hold +0.288 ns, worst of the four).
+   (the flow bench in the CI run: setup +0.398 ns, hold +0.291 ns, worst of the four).
 
    .. csv-table::
       :header: "Item", "Requirement"
@@ -356,12 +352,12 @@ What is signed off
 
 Only a sign-off run whose last line reads SIGNOFF PASS signs the macro off. In the CI run the
 comparator, sampling, timer, dac_array and macro configurations each ended SIGNOFF PASS, with
-all 29 rows of the macro's table met and the four planted faults caught. The pending list,
+all 30 rows of the macro's table met and the four planted faults caught. The pending list,
 signoff/pending, still holds these items of the project's own:
 
-- conversion_cost. The sign-off took 296.4 CPU-minutes of ngspice against 250 in the CI run,
-  after five recorded cuts; the run took 41.7 minutes on 8 cores, within CI's 60, and its
-  largest ngspice run peaked at 2,648 MB, within 4 GB. This is a cost of simulation, not a
+- conversion_cost. The sign-off took 535.7 CPU-minutes of ngspice against 250 in the CI run,
+  after five recorded cuts; the run took 71.3 minutes on 8 cores, over CI's 60, and its
+  largest ngspice run peaked at 2,657 MB, within 4 GB. This is a cost of simulation, not a
   property of the silicon.
 - scan_cost. A scan-in of the 378-bit map costs about ten conversions of simulation time at a
   5 ns bit period, over the two allowed. This too is a cost of simulation only.
@@ -403,7 +399,7 @@ runs named in their captions.
 .. figure:: plot_corners.png
 
    Conversion time (worst of 17 in the dc bench, at 1.63 MS/s) and power at 1 MS/s at ss_cold, tt and ff_hot,
-   from the dc and power benches of the CI run and the power corner run (extracted array, other
+   from the dc and power benches of the clean run of commit aecf54d and the power corner run (extracted array, other
    blocks as schematics, logic as kit cells in the power bench).
 
 .. figure:: layout_dac_array.png

@@ -2,7 +2,7 @@
 
 andante is a 10-bit, 1 MS/s differential SAR ADC hard macro for a SKY130 microcontroller. Its capacitive DAC is built from unit capacitors that can be reassigned among the SAR trial groups after fabrication, through a scan register, so that their mismatch cancels. It offers two input ranges (10 bits over 2.4 Vpp, or 9 bits over 1.2 Vpp at the same 2.34 mV LSB) and holds its codes while the MCU's logic disturbs the shared supply.
 
-The macro is signed off only by a clean run of .ci/run whose `signoff` lines end SIGNOFF PASS. The last such run on record here, on commit 9fcc728 (DELAY codes recoded so that the default is the shortest, the routed logic's output delays in every macro bench, a one-shot step clock), failed three rows at ff_hot: the step clock's latch could be set at the comparator's clock edge, so the logic took a stale decision (doc/failures/83-step-set-at-the-comparator-clock.rst). Since then the step clock's one-shot counts from READY or FORCE, so its latch is driven reset between steps (doc/failures/84-step-clear-three-cuts.rst), a new timer bench clocks the real comparator, and the macro benches run with trtol 1, under which the timer's CKC latch no longer sits at its balance through a settling trip at ff_hot (doc/failures/85-ckc-latch-held-at-balance.rst). The clean run of .ci/run on commit a3b0d9b, which holds those changes, met every row of the macro at tt, ss_cold and ff_hot, and every block configuration ended SIGNOFF PASS, but it failed power_codes at tt: the power bench's second part of the logic as transistors read code 1023 for 700 under trtol 1, and 703 under trtol 2. The cause was the bench: the input holder of the logic in Icarus waited for a first input change, and the first was the logic's reset entering the receivers' unknown band, so the rest's kit flops were never reset. The holder, of the power bench's rest and of the co-simulation view of every macro bench, now runs at time zero too, and a test in tests/power.test fails with the holder before (doc/failures/86-power-part-at-trtol-one.rst). With it, `signoff sim signoff/adc.toml power --corner tt` read 146.4 uW with each moving part's code 703 for 700 (power_codes 0 LSB), and the convert and startup benches at tt met the function and startup rows (0 LSB each), on the tree of the commit that made the fix (extracted array); the whole of .ci/run has not run on it here. Outside CI, on commit a3b0d9b: the timer and comparator configurations end SIGNOFF PASS at their seven corners; the flow reads 0 violations with no line delay changed; and at ff_hot the dc bench's four runs with trtol 1 (schematic blocks, extracted array) meet every dc row (INL 0.134 LSB) with all 68 conversions; with the settings before, trtol 2, the startup bench met its row at ff_hot and the convert bench the function row at ff_hot and ss_cold. Every configuration in signoff/ ended SIGNOFF PASS in the earlier run named under Results, on commit aecf54d: every row of the specification is met, the comparator, sampling, timer and DAC-array blocks pass their own rows, and the four planted faults are caught. Two of the project's own cost bars stay unmet on the pending list (the sign-off's 296.4 CPU-minutes of ngspice against 250, though .ci/run now ends within its 60 minutes, and a scan-in that costs about ten conversions of simulation time), and the comparator and the bootstrapped switch are not drawn yet, so their locked limits have no configuration. Every analog block is drawn as transistors and the whole macro converts in ngspice at every corner, with the SAR logic co-simulated from its RTL. One side's DAC array is drawn in Magic, signed off extracted on its own (signoff/dac_array.toml), and its extraction stands in both sides of the macro in every macro bench and in the model's block simulations; the other blocks are schematics with estimated wire loads. A real-number SystemVerilog model around the same RTL takes its parameters from block simulations at each corner and judges the linearity after reassignment over 20 array draws; the MCU's calibration procedure and the assignment search are Python (model/). The integrator's document is the datasheet, doc/datasheet.rst.
+The macro is signed off only by a clean run of .ci/run whose `signoff` lines end SIGNOFF PASS. The last such run, on commit bb7ef8c and named under Results, ended SIGNOFF PASS for every configuration: every row of the specification is met with the routed logic's own output delays in every macro bench, all four DELAY codes convert at tt, ss_cold and ff_hot, the comparator, sampling, timer and DAC-array blocks pass their own rows, and the four planted faults are caught. The clean run before it, on commit a3b0d9b, failed power_codes at tt: the input holder of the logic in Icarus waited for a first input change, and in the power bench's second part the first was the logic's reset entering the receivers' unknown band, so the rest's kit flops were never reset; the holder now also runs at time zero, and a test in tests/power.test fails with the holder before (doc/failures/86-power-part-at-trtol-one.rst). After the run of bb7ef8c the holder, written twice before, became one module, rtl/cosim/held_inputs.sv, that the co-simulation view and the power bench's rests both instantiate. Two of the project's own cost bars stay unmet on the pending list (the sign-off's 535.7 CPU-minutes of ngspice against 250 and its 71.3 minutes on 8 cores against CI's 60, and a scan-in that costs about ten conversions of simulation time), and the comparator and the bootstrapped switch are not drawn yet, so their locked limits have no configuration. Every analog block is drawn as transistors and the whole macro converts in ngspice at every corner, with the SAR logic co-simulated from its RTL. One side's DAC array is drawn in Magic, signed off extracted on its own (signoff/dac_array.toml), and its extraction stands in both sides of the macro in every macro bench and in the model's block simulations; the other blocks are schematics with estimated wire loads. A real-number SystemVerilog model around the same RTL takes its parameters from block simulations at each corner and judges the linearity after reassignment over 20 array draws; the MCU's calibration procedure and the assignment search are Python (model/). The integrator's document is the datasheet, doc/datasheet.rst.
 
 ## Block diagram
 
@@ -23,19 +23,19 @@ The macro is signed off only by a clean run of .ci/run whose `signoff` lines end
 
 ## Results
 
-The figures below were read from the run of .ci/run on a clean clone of commit aecf54d (empty HOME, CI=true) that started at 07:32 UTC on 2026-12-25 and ended with exit 0 after 41.7 minutes on 8 cores, within CI's 60, with nothing else running on the machine. Every configuration ended SIGNOFF PASS: all 29 rows of the macro's table were met, and the four planted faults (swapped latch inputs, the bottom-plate stack without its via2, the RANGE 1 trial order and the P side's ladder taps crossed) were each caught. Its 174 ngspice runs took 296.4 CPU-minutes, and the largest peaked at 2,648 MB (doc/cpu_time.rst). The dc and ripple benches sample at 1.63 MS/s (a 612.5 ns CLK period with a 250 ns track phase), every other macro bench at 1 MS/s. Every macro bench simulated the drawn array's extraction in both sides, with the other analog blocks as schematics with estimated wire loads and the logic co-simulated from its RTL ("extracted array" below); the block configurations simulate schematics. The model bench took its parameters from block simulations on the extracted array at each corner ("model" below). The datasheet, doc/datasheet.rst, gives the figures by corner, the interface and the calibration procedure.
+The figures below were read from the run of .ci/run on a clean clone of commit bb7ef8c (empty HOME, CI=true) that started at 23:11 UTC on 2026-12-25 and ended with exit 0 after 71.3 minutes on 8 cores, over CI's 60, with nothing else running on the machine. Every configuration ended SIGNOFF PASS: all 30 rows of the macro's table were met, and the four planted faults (swapped latch inputs, the bottom-plate stack without its via2, the RANGE 1 trial order and the P side's ladder taps crossed) were each caught. Its 203 ngspice runs took 535.7 CPU-minutes, and the largest peaked at 2,657 MB (doc/cpu_time.rst). The dc and ripple benches sample at 1.63 MS/s (a 612.5 ns CLK period with a 250 ns track phase), every other macro bench at 1 MS/s. Every macro bench simulated the drawn array's extraction in both sides, with the other analog blocks as schematics with estimated wire loads and the logic co-simulated from its RTL ("extracted array" below); the block configurations simulate schematics. The model bench took its parameters from block simulations on the extracted array at each corner ("model" below). The datasheet, doc/datasheet.rst, gives the figures by corner, the interface and the calibration procedure.
 
 | Row of the specification | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| power at 1.8 V and 1 MS/s, reference and ladders included, logic as kit cells | at most 600 uW | 141.9 uW (77.9 uW from VDD, of which 21.7 uW in the logic, and 64.0 uW from the reference) | tt | extracted array, logic as 2,063 kit cells in seven parts |
-| power_codes (the project's own row): the power bench's conversions with the synthesised logic as kit cells | at most 2 LSB | 0 LSB (703 for ideal 700 in each of three runs, DONE after 241 ns) | tt | the same run |
+| power at 1.8 V and 1 MS/s, reference and ladders included, logic as kit cells | at most 600 uW | 146.4 uW (82.4 uW from VDD, of which 22.0 uW in the logic, and 64.0 uW from the reference) | tt | extracted array, logic as 2,063 kit cells in seven parts |
+| power_codes (the project's own row): the power bench's conversions with the synthesised logic as kit cells | at most 2 LSB | 0 LSB (703 for ideal 700 in each of three runs, DONE after 240 ns) | tt | the same run |
 | supply_ripple: 30 mVpp at 5 MHz and the aggressor, distance from quiet codes, at 1.63 MS/s | at most 1 LSB | 1 LSB at ss_cold in both ranges, met at the limit, where the reference settings read 0 LSB in RANGE 0 (see Known limits); 0 LSB at tt and ff_hot | tt, ss_cold, ff_hot, both ranges | extracted array |
-| aggressor strength (the project's own rows): peak and rms supply current, VDD and VSS bounce | at least 0.3 mA, 0.043 mA, 0.99 mV, 1.03 mV | 1.30 mA, 0.056 mA, 1.85 mV, 2.01 mV | tt | extracted array, the macro held in reset while the aggressor switches |
-| dc_linearity: 16 DC inputs at code centres, distance from the end-point line, at 1.63 MS/s | at most 2 LSB | 0.835 LSB (tt 0.084, ff_hot 0.134); one code at ss_cold is a decision that the simulator's step history turns, see Known limits | ss_cold | extracted array |
-| dc_linearity_mismatch: the same with kit mismatch | at most 2 LSB | 0.992 LSB (0.084 in the other two); this sample's offset (its lowest code reads 27 where the nominal devices read 33) moves every transition, so the figure reads the quantiser | tt, worst of 3 samples | extracted array |
+| aggressor strength (the project's own rows): peak and rms supply current, VDD and VSS bounce | at least 0.3 mA, 0.043 mA, 0.99 mV, 1.03 mV | 1.30 mA, 0.056 mA, 1.87 mV, 2.05 mV | tt | extracted array, the macro held in reset while the aggressor switches |
+| dc_linearity: 16 DC inputs at code centres, distance from the end-point line, at 1.63 MS/s | at most 2 LSB | 0.168 LSB (tt 0.084, ff_hot 0.134) | ss_cold | extracted array |
+| dc_linearity_mismatch: the same with kit mismatch | at most 2 LSB | 0.084 LSB in each of the three samples; each sample's offset (its lowest code reads 34, 27 and 38 where the nominal devices read 33) moves every transition, so the figure reads the quantiser | tt, worst of 3 samples | extracted array |
 | gain_error | at most 4% | 1.90% (tt 1.51%, ss_cold 1.10%) | ff_hot | extracted array |
-| conversion_time: sample edge (CLK pin) to DONE, worst of 17 | at most 700 ns | 241.2 ns (ss_cold 224.3, ff_hot 234.5) | tt | extracted array |
-| reference_recovery (the project's own row): the differential reference at the pins at every comparator clock and later sample edge of the dc bench, against its level at the first sample edge, as a code error at full scale | at most 0.25 LSB | 0.034 LSB (tt 0.013, ss_cold 0.012) | ff_hot | extracted array |
+| conversion_time: sample edge (CLK pin) to DONE, worst of 17 | at most 700 ns | 242.3 ns (ss_cold 227.8, ff_hot 236.5) | tt | extracted array |
+| reference_recovery (the project's own row): the differential reference at the pins at every comparator clock and later sample edge of the dc bench, against its level at the first sample edge, as a code error at full scale | at most 0.25 LSB | 0.017 LSB (tt 0.012, ss_cold 0.013) | ff_hot | extracted array |
 | function: DC codes in both ranges after a scrambled map, error beyond the 4% gain allowance | at most 2 LSB | 0 LSB | tt, ss_cold, ff_hot | extracted array |
 | function_typical: a 125 kHz sine sampled at 1 MS/s | at most 2 LSB | 0 LSB | tt | extracted array |
 | startup: first two conversions after the supplies ramp from zero | at most 2 LSB | 0 LSB | tt, ss_cold, ff_hot | extracted array |
@@ -48,10 +48,10 @@ The figures below were read from the run of .ci/run on a clean clone of commit a
 | weight_estimate_dither (the project's own row): error of the dithered TEST estimate, 3 planted units, 4 offsets | at most 0.1 LSB | 0.051 LSB (tt 0.047, ss_cold 0.044) | ff_hot | model |
 | search_never_worse (the project's own row): draws whose searched map is worse than the reset map | 0 | 0 of 20 | tt, ss_cold, ff_hot | model |
 | logic_bench and logic_reset: Icarus testbench around andante_logic with the real-number array, comparator and timer of the model, reset test | 0 failures, 0 unknown outputs | 0 failures in 86 checks, 0 unknown outputs | no corner | RTL with the model |
-| flow_routing, flow_setup_slack, flow_hold_slack: stock OpenROAD flow on sky130hd, 5% derate | 0 violations, slack at least 0 ns | 0 violations; setup slack +0.387 ns (ss library at 1.76 V; slow +0.511, fast +0.455, ff library at 1.65 V +0.681), hold slack +0.288 ns (fast; slow +0.696); minimum pulse width met (+0.027 ns at the ss library at 1.76 V, +0.063 at slow) | worst of four timing corners | flow |
+| flow_routing, flow_setup_slack, flow_hold_slack: stock OpenROAD flow on sky130hd, 5% derate | 0 violations, slack at least 0 ns | 0 violations; setup slack +0.398 ns (ss library at 1.76 V; slow +0.528, fast +0.460, ff library at 1.65 V +0.687), hold slack +0.291 ns (fast; slow +0.775); minimum pulse width met (+0.671 ns at slow, +1.354 at the ss library at 1.76 V) | worst of four timing corners | flow |
 | array_settling (signoff/dac_array.toml) | at most 0.25 LSB | 0.017 LSB | ss_cold | extracted layout, SIGNOFF PASS with zero DRC errors and an LVS match |
 
-The block budgets (switch, clock, DAC and ladder settling, preamp, latch, bias, timer, unit mismatch) have their own rows in signoff/sampling.toml, signoff/comparator.toml and signoff/timer.toml, met at tt, ss_cold, ff_hot, ss_hot and ff_cold, and the timer's at ss_rc_low and ff_rc_high too (the process corners against low and high resistors and capacitors); doc/crossings.rst gives the runs at more crossings. Among them, the comparator's threshold moves by at most 0.064 LSB 8.75 ns after a full-scale decision (comparator_memory, ss_cold, schematic), and the timeout reads 25.8 to 39.1 ns over the timer's seven corners (31.9 ns at tt). The unit capacitance sigma from kit mismatch is 0.095% and 0.081% for two seeds (128 units, dac_unit_sigma, schematic, in the run named above). The drawn array's units have a mean capacitance to the top plate of 56.56 fF, their ratios to the mean run from 0.99938 to 1.00057, and the largest systematic spread, edge against centre, is -0.034% (``make unit-caps`` on the layout of commit ab01c0e, extracted layout).
+The block budgets (switch, clock, DAC and ladder settling, preamp, latch, bias, timer, unit mismatch) have their own rows in signoff/sampling.toml, signoff/comparator.toml and signoff/timer.toml, met at tt, ss_cold, ff_hot, ss_hot and ff_cold, and the timer's at ss_rc_low and ff_rc_high too (the process corners against low and high resistors and capacitors); doc/crossings.rst gives the runs at more crossings. Among them, the comparator's threshold moves by at most 0.014 LSB after a full-scale decision when the plates step at the corner's latest line delay after the step clock (comparator_memory, ss_rc_low, schematic), and the timeout reads 27.2 to 36.4 ns over the timer's seven corners (31.6 ns at tt), with mean less three sigma 27.42 ns and mean plus three sigma 36.27 ns under mismatch (schematic). The unit capacitance sigma from kit mismatch is 0.095% and 0.081% for two seeds (128 units, dac_unit_sigma, schematic, in the run named above). The drawn array's units have a mean capacitance to the top plate of 56.56 fF, their ratios to the mean run from 0.99938 to 1.00057, and the largest systematic spread, edge against centre, is -0.034% (``make unit-caps`` on the layout of commit ab01c0e, extracted layout).
 
 Outside CI, the power bench on commit aecf54d read 110.7 uW at ss_cold and 190.6 uW at ff_hot, as on commit e2b7e7b before it (``signoff sim signoff/adc.toml power``, extracted array, logic as kit cells), each conversion's code right.
 
@@ -128,10 +128,11 @@ The pending list, signoff/pending, names every row that is not met and every par
 - The array's units spread so little (0.095% unit sigma from kit mismatch, 0.12% range on the drawn array) that in every one of the 60 model draws at three corners the search's keep rule left the reset map in place: a searched map's INL was not better than the reset map's by more than the estimate's own uncertainty. The INL after reassignment therefore equals the INL before it; the search's own tests (tests/search.test) show it finding a known best map on a wider spread.
 - The macro's benches simulate the drawn array's extraction with its couplings under 1 fF between two driven lines moved to ground at both ends (383 of 2,064 fF, none of the top plate's), which costs a third less CPU time than every coupling kept and gave the same code and conversion time on the single bench (signoff/macro.toml). The block benches of signoff/sampling.toml still use the schematic array, whose top-plate estimate now follows the extraction (32 fF).
 - A scan-in of the map costs about seven conversions of simulation time in the TEST bench and ten in the convert bench of the clean run, over the two planned: every edge at the pins costs the whole macro about 50 time points.
-- The whole sign-off took 296.4 CPU-minutes of ngspice in 174 runs in the run named under Results, over its budget of 250 (doc/cpu_time.rst; doc/failures/61-sign-off-cpu-budget.rst records the cuts tried), and .ci/run took 41.7 minutes on 8 cores, within its 60, with every macro run sharing every core and the power bench first, in seven parts. The dc and ripple benches convert at 1.63 MS/s, which cut their transient iterations by about 5% in scratch copies at tt (about 10 CPU-minutes of the sign-off), and the OpenROAD flow runs on four threads, the routed database the same byte for byte as on two: it took 5.8 minutes in that run, starting 33 minutes in, and ended with the last macro runs; the planted faults' runs took the last 2.8 minutes. The CPU time of the same benches has moved by up to 45% between clean runs on machines of this kind (297.5 to 430.2 CPU-minutes on 2026-12-25 before the cut, and 338.1 in the clean run of commit c39be9e on this machine), and the wall time moves with it; the cause of the spread was not measured.
+- The whole sign-off took 535.7 CPU-minutes of ngspice in 203 runs in the run named under Results, over its budget of 250 (doc/cpu_time.rst; doc/failures/61-sign-off-cpu-budget.rst records the cuts tried), and .ci/run took 71.3 minutes on 8 cores, over its 60. Since the clean run of commit aecf54d (296.4 CPU-minutes, 41.7 minutes) every macro bench delays the logic's outputs by the routed logic's own delays and runs with xtrtol 1 (doc/failures/82 and 85), and the power bench's seven parts run one after another, about 33 CPU-minutes. The CPU time of the same benches has moved by up to 45% between clean runs on machines of this kind (297.5 to 430.2 CPU-minutes on 2026-12-25 before the cut); the cause of the spread was not measured.
 - The power bench runs the synthesised logic as kit cells a part at a time, each part in its own ngspice run on its own supply, with the rest of the logic as the kit's gate-level Verilog in Icarus (benches/power/run.tcl). Three parts whose cells move run while the macro converts, and their codes are checked; four quiet parts (the map register and what decodes it alone, whose inputs hold still) run for their leakage without the macro. Each run peaks near 2.6 GB. The energy of the gate-level part's own edges is not simulated: each net that a simulated part drives into it carries the input capacitance of the pins it feeds, so every edge is counted once, in the part that drives it.
-- At ss_cold the sign-off's simulator settings integrate the latch's regeneration in steps of about twice its time constant, so a last decision on a residue of about a third of an LSB can go either way with the step history: in the run named under Results one dc code at ss_cold read 163 where the whole dc bench with the reference run's settings read 162 and the other fifteen codes the same, which took the INL from 0.168 to 0.835 LSB (doc/failures/75-last-decision-turned-by-the-time-step.rst). The supply_ripple row's 1 LSB at ss_cold is of the same kind: the ripple bench at ss_cold in RANGE 0 with the reference settings read the same two codes at all eighteen conversions (0 LSB), where the run named under Results read one code 1 LSB off each of them once; RANGE 1 has not been rerun. A chgtol of 1e-15 resolves the decision at about 45% more CPU time and is not adopted.
-- The conversion that the power bench measures sits on the transition of codes 700 and 701 and reads 703 for ideal 700 in every run, the macro's 1.5% gain at tt, with DONE after 241 ns.
-- The step clock's low phase leaves the logic's flops 0.027 ns of pulse-width slack at the ss library of 1.76 V and 0.063 ns at the slow corner (doc/failures/72-step-clock-at-the-rc-crossing.rst).
+- At ss_cold the settings before xtrtol 1 integrated the latch's regeneration in steps of about twice its time constant, so a last decision on a residue of about a third of an LSB could go either way with the step history: one dc code at ss_cold read 163 where the reference run's settings read 162, which took the INL from 0.168 to 0.835 LSB (doc/failures/75-last-decision-turned-by-the-time-step.rst). With xtrtol 1 the run named under Results read 0.168 LSB there. The supply_ripple row's 1 LSB at ss_cold, met at the limit, may be of the same kind: with the settings before, the ripple bench at ss_cold in RANGE 0 with the reference settings read the same two codes at all eighteen conversions (0 LSB); it has not been rerun under xtrtol 1 with the reference settings, nor in RANGE 1.
+- Three timer benches drive the timer from a comparator stand-in, not the comparator: timer_delay and timer_mismatch answer each trial about 3 ns after CKC through kit delay cells, and timer_timeout holds READY low as a comparator that never decides; each loads CKC with two inv_4 in place of the latch's clock input. The timer_comparator bench clocks the real comparator on its bias at DELAY 0, and every macro bench runs the timer with the real comparator.
+- The conversion that the power bench measures sits on the transition of codes 700 and 701 and reads 703 for ideal 700 in every run, the macro's 1.5% gain at tt, with DONE after about 240 ns.
+- The step clock's pulse-width slack, 0.027 ns at the ss library of 1.76 V before the one-shot (doc/failures/72-step-clock-at-the-rc-crossing.rst), reads +0.671 ns at the slow corner and +1.354 ns there in the run named under Results (flow).
 
 doc/cpu_time.rst gives the CPU time of the last whole sign-off run, doc/simulation_settings.rst the simulator settings and the runs that chose them, doc/crossings.rst the runs at the crossings of the ranges, and doc/failures/ the design failures met so far, each with its cause and fix.
